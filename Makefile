@@ -17,6 +17,8 @@ build:
 	mkdir -p build
 	python3 cir/gen_pcc_ratio.py > build/pcc_ratio.sp.new
 	cmp build/pcc_ratio.sp.new cir/pcc_ratio.sp
+	python3 bench/gen_headroom.py > build/headroom.sp.new
+	cmp build/headroom.sp.new bench/headroom.sp
 
 test: deps build signoff unit
 

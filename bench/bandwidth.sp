@@ -1,4 +1,4 @@
-bandwidth: va to io into the ratio input, vb = +0.15 V
+bandwidth: va to io into the ratio input, vb = +0.15 V and -0.15 V
 .include cir/pcc_core.sp
 
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ vfastn fastn 0 0
 xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om pcc_core
+xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
 * ammeter: io flows from the ratio input into the core
 vio d67 d67r 0
 xratio vdd 0 d67r d67r vcm iint vref fast ib_ratio pcc_ratio
@@ -29,30 +29,49 @@ xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
 .control
-ac dec 40 1k 1g
-let gain = mag(i(vio))
-let norm = gain/gain[0]
-let freq = real(frequency)
-let points = length(norm)
-* first fall through -3 dB, interpolated; the sweep's end when the response never falls that far
-let f3db = freq[points - 1]
-let below = 0
-let n = 1
-while n < points
-  if below = 0
-    if norm[n] < 0.7071
-      let below = 1
-      let f3db = freq[n-1] + (freq[n] - freq[n-1])*(norm[n-1] - 0.7071)/(norm[n-1] - norm[n])
+let vbvalues = vector(2)
+compose vbvalues values 1.15 0.85
+let k = 0
+while k < 2
+  setplot const
+  let vb_now = vbvalues[k]
+  alter vbs dc = $&vb_now
+  ac dec 40 1k 1g
+  let norm = mag(i(vio))/mag(i(vio))[0]
+  let freq = real(frequency)
+  let points = length(norm)
+  * first fall through -3 dB, interpolated; the sweep's end when the response never falls that far
+  let f3db = freq[points - 1]
+  let below = 0
+  let peak = norm[0]
+  let n = 1
+  while n < points
+    if freq[n] <= 2e6
+      if norm[n] > peak
+        let peak = norm[n]
+      end
     end
+    if below = 0
+      if norm[n] < 0.7071
+        let below = 1
+        let f3db = freq[n-1] + (freq[n] - freq[n-1])*(norm[n-1] - 0.7071)/(norm[n-1] - norm[n])
+      end
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  let f3db_mhz = f3db/1e6
+  let peak_db = db(peak)
+  let sweep_peak_db = db(vecmax(norm))
+  if k = 0
+    echo "f3db_mhz = $&f3db_mhz"
+    echo "peak_db = $&peak_db"
+    echo "sweep_peak_db = $&sweep_peak_db"
+  else
+    echo "neg_f3db_mhz = $&f3db_mhz"
+    echo "neg_peak_db = $&peak_db"
+    echo "neg_sweep_peak_db = $&sweep_peak_db"
+  end
+  let k = k + 1
 end
-let peak = db(vecmax(norm))
-let dip = db(vecmin(norm))
-let f3db_mhz = f3db/1e6
-echo "f3db_mhz = $&f3db_mhz"
-echo "falls_below_3db = $&below"
-echo "peak_db = $&peak"
-echo "dip_db = $&dip"
 .endc
 .end

@@ -21,7 +21,7 @@ vfastn fastn 0 0
 xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om pcc_core
+xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
 xratio vdd 0 d67 d67 vcm iintr vref fast ib_ratio pcc_ratio
 * ammeter: the ratio sinks its output from the integrator
 vamm iintr iint 0

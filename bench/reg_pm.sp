@@ -20,9 +20,7 @@ vfastn fastn 0 0
 xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xsum vdd 0 va vb vcm vs vs ib_sum pcc_summer
-xmult vdd 0 va vb vs vcm d24 d67 ib_mult ret ret pcc_mult
-xom vdd 0 d24 d24s d67 vcm ib_om pcc_outmirror
+xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24s x pcc_core
 xratio vdd 0 d67 d67s vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p

@@ -21,7 +21,7 @@ vfastn fastn 0 0
 xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om pcc_core
+xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
 * ammeter: io flows from the ratio input into the core
 vio d67 d67r 0
 xratio vdd 0 d67r d67r vcm iint vref fast ib_ratio pcc_ratio
@@ -31,8 +31,8 @@ cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.xmult.x) i(vio)
+save v(x) i(vio)
 tran 10n 60u 0 20n
-wrdata startup.txt v(xcore.xmult.x) i(vio)
+wrdata startup.txt v(x) i(vio)
 .endc
 .end

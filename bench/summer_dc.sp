@@ -21,16 +21,16 @@ vfastn fastn 0 0
 xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om pcc_core
+xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
 xratio vdd 0 d67 d67 vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
 .control
-save v(va) v(vb) v(vcm) v(xcore.vs)
+save v(va) v(vb) v(vcm) v(vs)
 dc vas 0.85 1.1501 0.025 vbs 0.85 1.1501 0.025
 * the pins, not the sources: the gates draw no current, so this is the summer alone
-let err = v(xcore.vs) - (v(va) + v(vb) - v(vcm))
+let err = v(vs) - (v(va) + v(vb) - v(vcm))
 let worst = 1e3*vecmax(abs(err))
 let at_zero = 1e3*err[84]
 echo "err_mv = $&worst"

@@ -35,7 +35,7 @@ def main():
         sense.update({device: margin for device, margin in least.items() if device not in in_path})
         print(f"{block}_margin_mv = {1e3 * worst(in_path)[1]:.4g}")
     print(f"sense_margin_mv = {1e3 * worst(sense)[1]:.4g}")
-    x = read_table(os.path.join(folder, "headroom_mult.txt"), ["v(xmult.x)"])["v(xmult.x)"]
+    x = read_table(os.path.join(folder, "headroom_mult.txt"), ["v(x)"])["v(x)"]
     print(f"x_span_mv = {1e3 * (x.max() - x.min()):.4g}")
     device, margin = worst(signal)
     print(f"least margin at {device}", file=sys.stderr)

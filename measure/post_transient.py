@@ -15,8 +15,8 @@ def figures(bench, folder, vdd):
         edge = falling_edge(table["time"], table["v(hold)"], vdd)
         return {"margin_v": swing_margin(table["time"], table["v(vout)"], edge, vdd)}
     if bench == "startup":
-        table = read_table(os.path.join(folder, "startup.txt"), ["time", "v(xcore.xmult.x)", "i(vio)"])
-        settle = settle_time(table["time"], [table["v(xcore.xmult.x)"], table["i(vio)"]])
+        table = read_table(os.path.join(folder, "startup.txt"), ["time", "v(x)", "i(vio)"])
+        settle = settle_time(table["time"], [table["v(x)"], table["i(vio)"]])
         return {"settle_us": settle * 1e6}
     if bench == "speed_step":
         table = read_table(os.path.join(folder, "speed_step.txt"), ["time", "v(vout)", "v(fast)"])
