@@ -46,13 +46,12 @@ xsa2 pgs nq ts vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 
 xsl1 sd sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsl2 pgs sd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up: with d24 low the fast amplifier pulls nf, and with it the slow
-* loop's inputs, to vss, a stable dead state; xsp then lifts su and xsu pulls
-* pgs down. off in operation, where nf sits 1.0 to 1.35 V: xsp senses nf, not
-* d24, because vdd - d24 reaches a pfet threshold at 1.98 V
-xsp su nf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn su ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu pgs su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: at power-up pgs sits near vdd, the slow loop alone would take
+* 30 us to pull it down, and d24 stays near vss meanwhile. while d24 is under
+* an nfet threshold xsn lets su rise and xsu pulls pgs down. off in operation
+xpr4 su pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn su d24 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu pgs su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
 cw_pgs pgs vss 80f

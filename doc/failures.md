@@ -156,3 +156,62 @@ The tails are now 250/10, the replica tails 65/20, the replica sources long
 devices on their own 1 uA bias, and the subtracted current 0.1 uA. The
 summer's sigma became 0.57 mV at zero input and 0.77 mV at vb = +0.15 V
 (30 samples, scratch bench of the summer with its load).
+
+## Bandwidth: the copy path is limited by the mirror pair's own ft
+
+With the summer replaced by an ideal sum and the copy by an ideal current
+source, io is flat to 16 MHz; with the real summer alone io peaks 3.3 dB at
+tt and 5.9 dB at ff_hot at 2 MHz, and with the real copy alone the copy
+rises to 1.2 near 0.3 MHz. A study with single-pole stand-ins around the real
+multiplier showed that both paths must act like single poles at 10 MHz or
+more. The summer path cannot lag much because X moves 0.3 to 0.45 V per volt
+of va at 2 MHz (the Ia return is slowed by its positive feedback and the
+gate-source capacitance of M1-M7 drives X), and that motion cancels in io
+only when the copy is exact.
+
+The regulated 2800 um2 lvt pair cannot copy faster than about 1 MHz: its ft
+is 1.55 MHz, and its drain current carries a right-half-plane zero near
+4.7 MHz (cdg of a third of cgg), which any regulating loop through it sees. A
+faster loop without the Miller capacitor reached 9 to 10 MHz of crossover but
+kept 6 to 12 deg of margin. A shorter pair would need about four times the
+area's worth of mismatch to be bought back elsewhere.
+
+The output mirror now has two paths. The large lvt pair keeps the DC copy,
+with its gate moved by a slow amplifier that integrates on the pair's own
+31 pF. A small nfet_01v8 pair (0.5/6, 2.5 uA each) at d24 and d67 carries the
+signal above the hand-over near 0.4 MHz, driven through a 30 kohm load by a
+fast amplifier on d24. Both pairs have shared gates and both drains are held,
+so the copy holds at every frequency that the loop holds d24. The loop crosses
+over at 14 to 35 MHz with 59 to 78 deg over the corners and the grid's
+corners. The small pair adds about 0.6 to 1 % FS of offset sigma.
+
+## Two-path mirror: dead states and a limit cycle
+
+A saturated fast amplifier pulls nf, and with it any reference tied to nf
+through the fast path's resistor, towards vss; with the slow amplifier's
+inputs both near vss the loop had a stable dead state. The slow amplifier now
+compares nf with a reference of its own (a second replica of the small pair),
+which the fast path cannot drag. A start-up that pulled pgs down hard while nf
+sat low was tripped by the loop's own large-signal transients at ss_cold and
+set up a 2.8 us limit cycle (d24 between 0.5 and 1.5 V). The start-up now
+senses d24 instead and is weak (a 0.42/4 device), so it only shortens power-up;
+every corner settles by about 15 us in a scratch start-up transient at the
+grid corner (+,+).
+
+## X-node sources: the Ia return copied more than half at high supply
+
+At ff_hot X fell to 0.13 V because i7 sat 25 % above i8: M10, a 28/1 lvt
+pmos, copied more than half of M9's current when its vsd was 1.43 V against
+M9's 0.65 V. M9 and M10 are now 112/2 and 56/2. X rises by 42 mV at ff_hot
+(0.176 V at the grid corner (-,-)), M8 and M12 keep 78 mV or more, and the
+linearity at ff_hot went from 2.76 % to 2.10 % (V0 is lower there).
+
+## pfet_01v8 for the copy's large pair
+
+pfet_01v8 matches 1.86 times better than the lvt pmos per area, and with its
+gate on the slow path its larger vsg only needs an amplifier that reaches down
+to about 0.1 V (a symmetrical OTA did). The copy's sigma went from 1.08 to
+1.5 % FS in a 30-sample run, because at the same size and current the regular
+pmos runs at a lower overdrive and a higher gm. With source degeneration the
+pair ran out of room at ss_hot, where pgs fell to 0.05 V and the fast loop
+slowed to 4 to 6 MHz. The lvt pair stays.
