@@ -1,7 +1,11 @@
 CONFIG := signoff/correlator.toml
 RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 
-.PHONY: deps main build test unit signoff
+LAYOUT_CELLS := pcc_mult
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: deps main build test unit signoff layout layout-png
 
 # python packages the measurements and the plot import
 deps:
@@ -26,3 +30,15 @@ unit:
 signoff:
 	cat signoff/pending
 	signoff run $(CONFIG)
+
+# the drawn core: one Magic script writes every cell's GDS (never committed)
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/pcc_core.tcl
+	mkdir -p build/layout
+	PCC_GDS_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pcc_core.tcl > build/layout/magic.log 2>&1
+	@grep '^CELL' build/layout/magic.log
+
+# pictures of the drawn cells
+layout-png: layout
+	for c in $(LAYOUT_CELLS); do klayout -zz -r layout/png.py -rd gds=build/layout/$$c.gds -rd png=build/layout/$$c.png; done
