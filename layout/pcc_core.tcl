@@ -178,6 +178,14 @@ proc pcc_mult {} {
         {M2 M3 M7}
         {M1 M6 M4}
     }
+    # the table's promise, checked: three units, one per column, rows summing to 0
+    foreach dev {M1 M2 M3 M4 M5 M6 M7} {
+        set units {}; set rows 0
+        foreach line $table r {3 2 1 0 -1 -2 -3} {
+            foreach u {-1 0 1} d $line { if {$d eq $dev} { lappend units $u; incr rows $r } }
+        }
+        if {[lsort -integer $units] ne {-1 0 1} || $rows != 0} { error "$dev is off the array's centre: $units, rows $rows" }
+    }
     array set gate  {M1 va M2 va M3 vb M4 vb M5 vs M6 vs M7 vcm}
     array set drain {M1 d135 M2 d24 M3 d135 M4 d24 M5 d135 M6 d67 M7 d67}
     # m3 tracks over each unit, offset from its drain column, and widths
@@ -252,7 +260,7 @@ proc pcc_mult {} {
     }
     foreach net {d24 d67 d135} {
         set x1 [expr {$xu + $track($net) - 0.6}]
-        if {$net eq "d135"} { set x1 -60.4 }
+        if {$net eq "d135"} { set x1 -60.4 }   ;# on to the M9/M10 row below
         hwire m2 $bus($net) $x1 [expr {$xv + $track($net) + 0.6}] 0.8
         foreach xd [list $xu 0 $xv] {
             set xt [expr {$xd + $track($net)}]
@@ -266,12 +274,15 @@ proc pcc_mult {} {
         if {$k != 0 && $k != $nf} { set y1 [expr {$xbus - 1.0}] }
         vwire m3 [lindex $xs $k] $y1 [expr {$top + 1.0}] 2.0
     }
-    hwire m4 $xbus -53.0 54.7 2.0
+    hwire m4 $xbus [expr {[lindex $xs 1] - 1.2}] [expr {[lindex $xs 7] + 2.9}] 2.0
     foreach k {1 3 5 7} { via [lindex $xs $k] $xbus 1.6 1.6 3 4 }
     foreach net {va vb vs vcm d24 d67} { pin $net m2 [expr {$xu + $track($net) - 0.35}] $bus($net) }
 
-    # ---- below the array: PMOS in an n-well (left), NMOS in a p-tap ring (right)
+    # ---- below the array: PMOS in an n-well (left), NMOS in a p-tap ring (right),
+    # all rows centred on yr, the resistor between them and the x bus
     set yr -43.0
+    set pring [list -73.0 [expr {$yr - 6.0}] -41.5 [expr {$yr + 7.0}]]   ;# n-tap ring of the PMOS
+    set nring [list -37.0 [expr {$yr - 7.0}] 24.0 [expr {$yr + 7.0}]]    ;# p-tap ring of the NMOS
     # M9 (d135 diode) and M10 (d11): pairs 9 10 9 9 10 9 between end dummies
     set xa -60.0
     set colsA {vdd vdd d135 vdd d11 vdd d135 vdd d135 vdd d11 vdd d135 vdd vdd}
@@ -286,7 +297,7 @@ proc pcc_mult {} {
     set gB [expr {$yr + $Wfp/2.0 + 0.32}]
     rect m1 [expr {$xb - 0.4}] [expr {$gB - 0.115}] [expr {$xb + 0.4}] [expr {$gB + 0.115}]
     rect m1 [expr {[lindex $xsB 2] - 0.5}] [expr {$yr + 0.8}] [expr {[lindex $xsB 2] + 0.115}] [expr {$gB + 0.115}]
-    ring ntap -73.0 [expr {$yr - 6.0}] -41.5 [expr {$yr + 7.0}]
+    ring ntap {*}$pring
 
     # xmfn (fbp, gate ib) left of M8
     set xc -34.0
@@ -309,11 +320,11 @@ proc pcc_mult {} {
     set xsE [row M11 sky130_fd_pr__nfet_01v8 $W11 $L11 22 $xe $yr 0.275 $colsE $gatesE \
         [list vss [expr {$yr - 3.0}] 1.2 d11 [expr {$yr - 1.0}] 0.8 x [expr {$yr + 2.0}] 2.8] \
         [list g12 $gE d11 $gEb]]
-    ring ptap -37.0 [expr {$yr - 7.0}] 24.0 [expr {$yr + 7.0}]
+    ring ptap {*}$nring
 
-    # the resistor, on its axis below, pw end under xmfp2's drain column
+    # the resistor, turned, above the rings; pw end over xmfp2's drain column
     set xp [lindex $xsB 0]
-    set yres [expr {$yr - 12.0}]
+    set yres [expr {($xbus - 1.0 + [lindex $pring 3]) / 2.0}]
     set xrc [expr {$xp + 51.0}]
     device RFB sky130_fd_pr__res_high_po_0p35 $xrc $yres 90 w $Rw l $Rl guard 1
     set xx [expr {$xrc + 51.0}]
@@ -321,7 +332,7 @@ proc pcc_mult {} {
 
     # ---- wiring below the array
     # pw: p-tap ring of the array, xmfp2's drain, the resistor
-    vwire m3 $xp $yres [expr {-$ry}] 1.0
+    vwire m3 $xp [expr {$yr - 0.8}] [expr {-$ry}] 1.0
     via $xp -$ry 0.6 0.6 1 3
     via $xp $yr 0.26 1.6 1 2; via $xp $yr 0.6 1.6 2 3
     # x: resistor end, M8 and M12 drains up to the x bus
@@ -333,23 +344,25 @@ proc pcc_mult {} {
         via $xr [expr {$yr + 2.0}] 1.8 2.4 2 3
         via $xr $xbus 1.8 1.6 3 4
     }
-    set xr [expr {$xd8 + 3.0}]
+    set xr [expr {$xd8 + 3.0}]   ;# over M8's row, clear of its columns' vias
     vwire m3 $xr [expr {$yr - 0.3}] [expr {$xbus + 1.0}] 1.2
     via $xr $yr 1.0 0.5 2 3
     via $xr $xbus 1.0 1.6 3 4
     # d135: bus down to M9/M10's gate and drain tracks
-    vwire m3 -60.0 [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
-    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via -60.0 $y 0.6 0.3 2 3 }
+    vwire m3 $xa [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
+    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via $xa $y 0.6 0.3 2 3 }
     # vdd: deep n-well ring down to the PMOS ring; M9/M10 sources onto its side; xmfp's source
-    vwire m3 -72.0 [expr {$yr + 7.0 - 0.3}] [expr {-$dy + 0.3}] 0.8
-    via -72.0 [expr {-$dy - 0.03}] 0.5 0.5 1 3
-    via -72.0 [expr {$yr + 7.0}] 0.5 0.5 1 3
-    hwire m2 $yr -73.1 [lindex $xsA 0] 1.2
-    via -73.0 $yr 0.26 1.0 1 2
+    lassign $pring px1 py1 px2 py2
+    set xvd [expr {$px1 + 1.0}]
+    vwire m3 $xvd [expr {$py2 - 0.3}] [expr {-$dy + 0.3}] 0.8
+    via $xvd [expr {-$dy - 0.03}] 0.5 0.5 1 3
+    via $xvd $py2 0.5 0.5 1 3
+    hwire m2 $yr [expr {$px1 - 0.1}] [lindex $xsA 0] 1.2
+    via $px1 $yr 0.26 1.0 1 2
     set xv1 [lindex $xsB 1]
     via $xv1 $yr 0.26 1.6 1 2; via $xv1 $yr 0.6 1.6 2 3
-    vwire m3 $xv1 [expr {$yr - 6.3}] [expr {$yr + 0.8}] 0.8
-    via $xv1 [expr {$yr - 6.0}] 0.5 0.5 1 3
+    vwire m3 $xv1 [expr {$py1 - 0.3}] [expr {$yr + 0.8}] 0.8
+    via $xv1 $py1 0.5 0.5 1 3
     # fbp: xmfp1's drain (and gates) to xmfn's drain
     set yf $yr
     hwire m2 $yf [lindex $xsB 2] [lindex $xsC 0] 0.5
@@ -359,35 +372,38 @@ proc pcc_mult {} {
     set gC [expr {$yc + $Wfn/2.0 + 0.275}]
     via $xc $gC 0.3 0.26 1 2
     rect m2 [expr {$xc - 0.2}] [expr {$gC - 0.2}] [expr {$xc + 0.2}] [expr {$gD + 0.2}]
-    hwire m2 $gD -37.0 -29.0 0.4
+    hwire m2 $gD [lindex $nring 0] [lindex $xsD 0] 0.4
     via [lindex $xsC 1] [expr {$yr - 1.2}] 0.26 0.5 1 2
     # M8d: ib drain track to the ib gate track
-    hwire m2 [expr {$yr + 1.2}] [lindex $xsD end] -11.2 0.6
-    hwire m2 $gD [lindex $xsD end] -11.2 0.4
-    vwire m3 -11.6 [expr {$yr + 0.9}] [expr {$gD + 0.3}] 0.6
-    via -11.6 [expr {$yr + 1.2}] 0.4 0.4 2 3
-    via -11.6 $gD 0.4 0.3 2 3
+    set xi [expr {[lindex $xsD end] + 1.0}]
+    hwire m2 [expr {$yr + 1.2}] [lindex $xsD end] [expr {$xi + 0.4}] 0.6
+    hwire m2 $gD [lindex $xsD end] [expr {$xi + 0.4}] 0.4
+    vwire m3 $xi [expr {$yr + 0.9}] [expr {$gD + 0.3}] 0.6
+    via $xi [expr {$yr + 1.2}] 0.4 0.4 2 3
+    via $xi $gD 0.4 0.3 2 3
     # d11: M10's drain track runs right to M11, whose drain and gate tracks it joins
-    hwire m2 [expr {$yr - 2.5}] -72.0 -9.1 1.0
-    hwire m2 $gEb -9.9 [lindex $xsE 0] 0.4
-    hwire m2 [expr {$yr - 1.0}] -9.9 [lindex $xsE 0] 0.8
-    vwire m3 -9.5 [expr {$gEb - 0.3}] [expr {$yr - 0.6}] 0.8
-    foreach y [list $gEb [expr {$yr - 2.5}] [expr {$yr - 1.0}]] { via -9.5 $y 0.5 0.3 2 3 }
+    set xd11 [expr {[lindex $xsE 0] - 1.3}]
+    hwire m2 [expr {$yr - 2.5}] [lindex $xsA 0] [expr {$xd11 + 0.4}] 1.0
+    hwire m2 $gEb [expr {$xd11 - 0.4}] [lindex $xsE 0] 0.4
+    hwire m2 [expr {$yr - 1.0}] [expr {$xd11 - 0.4}] [lindex $xsE 0] 0.8
+    vwire m3 $xd11 [expr {$gEb - 0.3}] [expr {$yr - 0.6}] 0.8
+    foreach y [list $gEb [expr {$yr - 2.5}] [expr {$yr - 1.0}]] { via $xd11 $y 0.5 0.3 2 3 }
     # vss: M8 and M12 source tracks on the ring's sides, the resistor's ring to it
-    hwire m2 [expr {$yr - 1.2}] -37.1 [lindex $xsD 0] 0.6
-    via -37.0 [expr {$yr - 1.2}] 0.26 0.5 1 2
-    hwire m2 [expr {$yr - 3.0}] [lindex $xsE end] 24.1 1.2
-    via 24.0 [expr {$yr - 3.0}] 0.26 1.1 1 2
-    set yg [expr {$yres + 0.74}]
+    lassign $nring nx1 ny1 nx2 ny2
+    hwire m2 [expr {$yr - 1.2}] [expr {$nx1 - 0.1}] [lindex $xsD 0] 0.6
+    via $nx1 [expr {$yr - 1.2}] 0.26 0.5 1 2
+    hwire m2 [expr {$yr - 3.0}] [lindex $xsE end] [expr {$nx2 + 0.1}] 1.2
+    via $nx2 [expr {$yr - 3.0}] 0.26 1.1 1 2
+    set yg [expr {$yres - 0.74}]
     at -0.085 [expr {$yg - 0.085}] 0.085 [expr {$yg + 0.085}]
     sky130::mcon_draw
-    vwire m1 0 [expr {$yg - 0.1}] [expr {$yr - 7.0}] 0.3
+    vwire m1 0 $ny2 [expr {$yg + 0.1}] 0.3
 
-    pin vdd m1 -60.0 [expr {$yr + 7.0}]
-    pin vss m1 0.0 [expr {$yr - 7.0}]
-    pin ib m2 -30.0 $gD
+    pin vdd m1 $xa $py2
+    pin vss m1 0.0 $ny1
+    pin ib m2 [expr {$xc + 3.0}] $gD
     pin d11 m2 -40.0 [expr {$yr - 2.5}]
-    pin g12 m2 0.0 $gE
+    pin g12 m2 $xe $gE
     select top cell
     return pcc_mult
 }
