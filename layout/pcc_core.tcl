@@ -153,12 +153,19 @@ proc row {inst model w l nf cx cy gtop cols gates tracks gtracks} {
 proc pcc_mult {} {
     # ---- sizes, as in cir/pcc_mult.sp (w per finger = w / nf)
     set Wi 2.0;  set Li 17.0   ;# M1-M7: nfet_01v8_lvt w=12 l=17 nf=6, 3 units of 2 fingers each
-    set W9 7.0;  set L9 1.0    ;# M9 w=56 nf=8, M10 w=28 nf=4: pfet_01v8_lvt
+    set W9 14.0; set L9 2.0    ;# M9 w=112 nf=8, M10 w=56 nf=4: pfet_01v8_lvt
     set W11 8.0; set L11 1.0   ;# M11 w=32 nf=4, M12a-d w=32 nf=4 each: nfet_01v8
     set W8 4.0;  set L8 1.0    ;# M8d w=16 nf=4, M8a w=16 nf=4, M8b w=12 nf=3: nfet_01v8
     set Wfn 3.2; set Lfn 1.0   ;# xmfn nfet_01v8 w=3.2 l=1
     set Wfp 2.0; set Lfp 2.0   ;# xmfp1, xmfp2 pfet_01v8_lvt w=2 l=2
     set Rl 100;  set Rw 0.35   ;# xrfb res_high_po w=0.35 l=100
+
+    # rows below the array: NMOS rows centred on yr, M9/M10 at xa, xmfp at xb,
+    # xmfn at xc, M8 at xd8, M11/M12 at xe; d24 and d67 leave at xo; the
+    # resistor runs from xl, and d135 comes down at xd
+    set yr -46.0
+    set xa -53.5; set xb -33.0; set xc -18.5; set xd8 -5.5; set xe 21.5
+    set xo 45.0; set xl -45.0; set xd -56.0
 
     cellname create pcc_mult
     load pcc_mult
@@ -260,8 +267,11 @@ proc pcc_mult {} {
     }
     foreach net {d24 d67 d135} {
         set x1 [expr {$xu + $track($net) - 0.6}]
-        if {$net eq "d135"} { set x1 -60.4 }   ;# on to the M9/M10 row below
-        hwire m2 $bus($net) $x1 [expr {$xv + $track($net) + 0.6}] 0.8
+        set x2 [expr {$xv + $track($net) + 0.6}]
+        if {$net eq "d135"} { set x1 [expr {$xd - 0.4}] }
+        if {$net eq "d24"} { set x2 [expr {$xo + 0.4}] }
+        if {$net eq "d67"} { set x2 [expr {$xo + 2.9}] }
+        hwire m2 $bus($net) $x1 $x2 0.8
         foreach xd [list $xu 0 $xv] {
             set xt [expr {$xd + $track($net)}]
             vwire m3 $xt [expr {$bus($net) - 0.4}] [expr {3 * $pitch + 0.5}] $twide($net)
@@ -274,45 +284,42 @@ proc pcc_mult {} {
         if {$k != 0 && $k != $nf} { set y1 [expr {$xbus - 1.0}] }
         vwire m3 [lindex $xs $k] $y1 [expr {$top + 1.0}] 2.0
     }
-    hwire m4 $xbus [expr {[lindex $xs 1] - 1.2}] [expr {[lindex $xs 7] + 2.9}] 2.0
+    set xsB [columns $xb 2 $Lfp]
+    set xp [lindex $xsB 0]
+    set xx [expr {$xl + 102.0}]
+    hwire m4 $xbus [expr {[lindex $xs 1] - 1.2}] [expr {$xx + 0.9}] 2.0
     foreach k {1 3 5 7} { via [lindex $xs $k] $xbus 1.6 1.6 3 4 }
-    foreach net {va vb vs vcm d24 d67} { pin $net m2 [expr {$xu + $track($net) - 0.35}] $bus($net) }
+    foreach net {va vb vs vcm} { pin $net m2 [expr {$xu + $track($net) - 0.35}] $bus($net) }
+    pin x m4 5.0 $xbus
 
     # ---- below the array: PMOS in an n-well (left), NMOS in a p-tap ring (right),
-    # all rows centred on yr, the resistor between them and the x bus
-    set yr -43.0
-    set pring [list -73.0 [expr {$yr - 6.0}] -41.5 [expr {$yr + 7.0}]]   ;# n-tap ring of the PMOS
-    set nring [list -37.0 [expr {$yr - 7.0}] 24.0 [expr {$yr + 7.0}]]    ;# p-tap ring of the NMOS
+    # the resistor between them and the x bus
+    set pring [list -73.0 [expr {$yr - 10.0}] [expr {$xb + 4.5}] [expr {$yr + 10.0}]]   ;# n-tap ring of the PMOS
+    set nring [list [expr {$xc - 3.0}] [expr {$yr - 7.0}] [expr {$xe + 18.0}] [expr {$yr + 7.0}]]    ;# p-tap ring of the NMOS
     # M9 (d135 diode) and M10 (d11): pairs 9 10 9 9 10 9 between end dummies
-    set xa -60.0
     set colsA {vdd vdd d135 vdd d11 vdd d135 vdd d135 vdd d11 vdd d135 vdd vdd}
     set gatesA [concat dummy [lrepeat 12 d135] dummy]
     set gA [expr {$yr + $W9/2.0 + 0.32}]
     set xsA [row MP9 sky130_fd_pr__pfet_01v8_lvt $W9 $L9 14 $xa $yr 0.32 $colsA $gatesA \
         [list d11 [expr {$yr - 2.5}] 1.0 vdd $yr 1.2 d135 [expr {$yr + 2.5}] 1.0] [list d135 $gA]]
     # xmfp2 (pw) and xmfp1 (fbp diode) sharing their vdd source
-    set xb -46.0
     device MFP sky130_fd_pr__pfet_01v8_lvt $xb $yr 0 w $Wfp l $Lfp nf 2 guard 0
-    set xsB [columns $xb 2 $Lfp]
     set gB [expr {$yr + $Wfp/2.0 + 0.32}]
     rect m1 [expr {$xb - 0.4}] [expr {$gB - 0.115}] [expr {$xb + 0.4}] [expr {$gB + 0.115}]
     rect m1 [expr {[lindex $xsB 2] - 0.5}] [expr {$yr + 0.8}] [expr {[lindex $xsB 2] + 0.115}] [expr {$gB + 0.115}]
     ring ntap {*}$pring
 
     # xmfn (fbp, gate ib) left of M8
-    set xc -34.0
     set yc [expr {$yr - 0.4}]
     device MFN sky130_fd_pr__nfet_01v8 $xc $yc 0 w $Wfn l $Lfn nf 1 guard 0
     set xsC [columns $xc 1 $Lfn]
     # M8: x ib x ib x x drains (M8a+M8b 7 fingers, M8d 4) between end dummies
-    set xd8 -21.0
     set colsD {vss vss x vss ib vss x vss ib vss x vss x x}
     set gatesD [concat dummy [lrepeat 11 ib] dummy]
     set gD [expr {$yr + $W8/2.0 + 0.275}]
     set xsD [row M8 sky130_fd_pr__nfet_01v8 $W8 $L8 13 $xd8 $yr 0.275 $colsD $gatesD \
         [list vss [expr {$yr - 1.2}] 0.6 x $yr 0.6 ib [expr {$yr + 1.2}] 0.6] [list ib $gD]]
     # M11/M12: pairs 12 12 11 12 12 12 12 11 12 12 between end dummies
-    set xe 6.0
     set colsE {vss vss x vss x vss d11 vss x vss x vss x vss x vss d11 vss x vss x vss vss}
     set gatesE [concat dummy g12 g12 g12 g12 d11/b d11/b [lrepeat 8 g12] d11/b d11/b g12 g12 g12 g12 dummy]
     set gE [expr {$yr + $W11/2.0 + 0.275}]
@@ -323,21 +330,21 @@ proc pcc_mult {} {
     ring ptap {*}$nring
 
     # the resistor, turned, above the rings; pw end over xmfp2's drain column
-    set xp [lindex $xsB 0]
     set yres [expr {($xbus - 1.0 + [lindex $pring 3]) / 2.0}]
-    set xrc [expr {$xp + 51.0}]
+    set xrc [expr {$xl + 51.0}]
     device RFB sky130_fd_pr__res_high_po_0p35 $xrc $yres 90 w $Rw l $Rl guard 1
-    set xx [expr {$xrc + 51.0}]
-    foreach xe_ [list $xp $xx] { via $xe_ $yres 1.6 0.26 1 2; via $xe_ $yres 1.0 0.5 2 3 }
+    foreach xe_ [list $xl $xx] { via $xe_ $yres 1.6 0.26 1 2; via $xe_ $yres 1.0 0.5 2 3 }
 
     # ---- wiring below the array
     # pw: p-tap ring of the array, xmfp2's drain, the resistor
-    vwire m3 $xp [expr {$yr - 0.8}] [expr {-$ry}] 1.0
-    via $xp -$ry 0.6 0.6 1 3
+    vwire m3 $xl $yres [expr {-$ry}] 1.0
+    via $xl -$ry 0.6 0.6 1 3
+    vwire m3 $xp [expr {$yr - 0.8}] [expr {$yres + 0.3}] 1.0
     via $xp $yr 0.26 1.6 1 2; via $xp $yr 0.6 1.6 2 3
+    via $xp $yres 1.0 0.5 2 3
+    hwire m2 $yres $xl $xp 0.5
     # x: resistor end, M8 and M12 drains up to the x bus
-    # (widened to merge with the x bar of column 7, which also reaches the bus)
-    rect m3 [lindex $xs 7] [expr {$yres - 0.3}] [expr {$xx + 0.8}] [expr {$xbus + 1.0}]
+    vwire m3 $xx [expr {$yres - 0.3}] [expr {$xbus + 1.0}] 1.4
     via $xx $xbus 1.4 1.4 3 4
     foreach xr [list [expr {$xe - 7.0}] [expr {$xe + 7.0}]] {
         vwire m3 $xr [expr {$yr + 0.6}] [expr {$xbus + 1.0}] 2.0
@@ -349,8 +356,8 @@ proc pcc_mult {} {
     via $xr $yr 1.0 0.5 2 3
     via $xr $xbus 1.0 1.6 3 4
     # d135: bus down to M9/M10's gate and drain tracks
-    vwire m3 $xa [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
-    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via $xa $y 0.6 0.3 2 3 }
+    vwire m3 $xd [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
+    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via $xd $y 0.6 0.3 2 3 }
     # vdd: deep n-well ring down to the PMOS ring; M9/M10 sources onto its side; xmfp's source
     lassign $pring px1 py1 px2 py2
     set xvd [expr {$px1 + 1.0}]
@@ -399,10 +406,19 @@ proc pcc_mult {} {
     sky130::mcon_draw
     vwire m1 0 $ny2 [expr {$yg + 0.1}] 0.3
 
+    # d24 and d67 down to the bottom edge, where the output mirror joins them
+    set ybot [expr {$yr - 10.5}]
+    vwire m3 $xo $ybot [expr {$bus(d24) + 0.4}] 0.8
+    via $xo $bus(d24) 0.6 0.5 2 3
+    vwire m3 [expr {$xo + 2.5}] $ybot [expr {$bus(d67) + 0.4}] 0.8
+    via [expr {$xo + 2.5}] $bus(d67) 0.6 0.5 2 3
+    pin d24 m3 $xo [expr {$ybot + 0.5}]
+    pin d67 m3 [expr {$xo + 2.5}] [expr {$ybot + 0.5}]
+
     pin vdd m1 $xa $py2
     pin vss m1 0.0 $ny1
     pin ib m2 [expr {$xc + 3.0}] $gD
-    pin d11 m2 -40.0 [expr {$yr - 2.5}]
+    pin d11 m2 [expr {([lindex $xsA end] + $xp) / 2.0}] [expr {$yr - 2.5}]
     pin g12 m2 $xe $gE
     select top cell
     return pcc_mult

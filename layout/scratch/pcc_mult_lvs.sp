@@ -1,5 +1,5 @@
 * pcc_mult: square-difference multiplier, io = i7 + i6 - i2 - i4 = 2K a b
-.subckt pcc_mult vdd vss va vb vs vcm d24 d67 ib d11 g12
+.subckt pcc_mult vdd vss va vb vs vcm d24 d67 ib d11 g12 x
 
 * identity devices, sources at x, bulks in an isolated p-well held 0.2 V above x
 * W12/L17 from the device bench: least identity error, WL 204 um2 for 0.38 mV sigma
@@ -27,9 +27,11 @@ xm8b x ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16
 
 * ia return: m12 sinks 2 (i1 + i3 + i5) from x, loop gain about 0.86
 * m10 at half of m9 and m12 at four m11 to save 3 i8 of supply
-* m9 wide and short: low Vsg keeps m5 near saturation at ss_cold 1.62 V
-xm9 d135 d135 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
-xm10 d11 d135 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* m9 wide for a low Vsg, which keeps m5 near saturation at ss_cold 1.62 V.
+* l 2, not 1: at 1.98 V the short m10 copied more than half, which raised i7
+* and pulled x 55 mV lower at ff_hot, under the x sources' headroom
+xm9 d135 d135 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 nf=8 ad=16.24 as=20.3 pd=114.32 ps=142.9
+xm10 d11 d135 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xm11 d11 d11 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * four copies of m11, gate brought out as g12 so the ia loop can be opened, wide for vdsat near 0.08 V at x
 xm12a x g12 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
