@@ -6,27 +6,32 @@
 * bias diode for the 10 uA from pcc_bias, 5 um fingers, ratios by finger count
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* pair A (va, vs) and pair B (vb, vcm), each on one 20 uA tail with a 5 kohm
-* leg resistor per device: 90 % steered at 0.3 V differential, not cut off.
+* pair A (va, vs) and pair B (vb, vcm), each on one 24 uA tail with a 5 kohm
+* leg resistor per device: 54 % steered at 0.15 V differential.
 * each pair sits in its own isolated p-well tied to its tail node, so its
 * transfer depends on the differential input only, not on the common mode
-* WL 720 um2 per device for offset; W/L 20 for a low Vgs, which leaves the tail room
-xa1 f2 va sa1 ta sky130_fd_pr__nfet_01v8_lvt w=120 l=6 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xa2 f1 vsf sa2 ta sky130_fd_pr__nfet_01v8_lvt w=120 l=6 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xb1 f2 vb sb1 tb sky130_fd_pr__nfet_01v8_lvt w=120 l=6 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xb2 f1 vcm sb2 tb sky130_fd_pr__nfet_01v8_lvt w=120 l=6 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-* leg resistors, 16 squares of high_po, wide for 0.18 % matching
-xra1 sa1 ta vss sky130_fd_pr__res_high_po w=2.85 l=45
-xra2 sa2 ta vss sky130_fd_pr__res_high_po w=2.85 l=45
-xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=2.85 l=45
-xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=2.85 l=45
-* tails, 20 uA, W/L 25 for Vdsat near 0.1 V at the lowest tail node, and
-* 2500 um2 so the two tails match to about 0.1 %.
+* WL 720 um2 per device for offset; L 8 halves the grid error that the
+* pairs' output conductance makes between the two common modes
+xa1 f2 va sa1 ta sky130_fd_pr__nfet_01v8_lvt w=90 l=8 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+xa2 f1 vsf sa2 ta sky130_fd_pr__nfet_01v8_lvt w=90 l=8 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+xb1 f2 vb sb1 tb sky130_fd_pr__nfet_01v8_lvt w=90 l=8 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+xb2 f1 vcm sb2 tb sky130_fd_pr__nfet_01v8_lvt w=90 l=8 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+* leg resistors, 16 squares of high_po, wide for 0.09 % matching
+xra1 sa1 ta vss sky130_fd_pr__res_high_po w=5.73 l=90
+xra2 sa2 ta vss sky130_fd_pr__res_high_po w=5.73 l=90
+xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=5.73 l=90
+xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=5.73 l=90
+* 0.5 pF across each pair's sources lifts the degeneration above a few MHz;
+* it offsets the delay of these large slow devices inside the loop
+xcsa sa1 sa2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcsb sb1 sb2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* tails, 24 uA, W/L 29 for Vdsat near 0.1 V at the lowest tail node, and
+* 2900 um2 so the two tails match to about 0.15 %.
 * the gate comes from a small replica of each pair whose reference device
 * sits at the tail's drain voltage, so the tail current does not follow
 * the pair's common mode (the tail's ro alone gives 1 mV of grid error)
-xta ta ga vss vss sky130_fd_pr__nfet_01v8 w=250 l=10 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
-xtb tb gb vss vss sky130_fd_pr__nfet_01v8 w=250 l=10 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08
+xta ta ga vss vss sky130_fd_pr__nfet_01v8 w=290 l=10 nf=58 ad=42.05 as=43.5 pd=306.82 ps=317.4
+xtb tb gb vss vss sky130_fd_pr__nfet_01v8 w=290 l=10 nf=58 ad=42.05 as=43.5 pd=306.82 ps=317.4
 * replica current bias: 1 uA diode at W/L 0.25, Vov high for low gm/I; its own
 * node, so the replica drains do not couple into the output stage gate
 xnb4 pr ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -52,50 +57,89 @@ xrrb1 rb1 rb vss sky130_fd_pr__res_high_po w=0.35 l=36
 xrrb2 rb2 rb vss sky130_fd_pr__res_high_po w=0.35 l=36
 xrtb rb gb vss vss sky130_fd_pr__nfet_01v8 w=65 l=20 nf=10 ad=9.425 as=11.31 pd=67.9 ps=81.48
 
-* folded cascode: 25 uA tops, 5 uA folds; the fold lets vs reach 1.30 V
-* at 1.62 V with the pair drains near vdd - 0.5 V
-* tops long, 2500 um2, for current matching (a top's mismatch is amplified by
+* folded cascode with two high-impedance outputs, 32 uA tops, 8 uA folds.
+* no mirror at the bottom: a mirror small enough to sit above the loop's
+* crossover cannot match to the offset budget, so both fold outputs go to
+* the second stage and a common-mode loop sets their level
+* tops long, 3200 um2, for current matching (a top's mismatch is amplified by
 * the degenerated pair's low gm)
-xpt1 f1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
-xpt2 f2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
-xpc1 m1 pc f1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xpc2 o1 pc f2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* fold mirror, WL 98 um2: larger matches better but its pole is in the loop
-xnm1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xnm2 o1 m1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xpt1 f1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=20 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xpt2 f2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=20 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+* short cascodes, fold node pole near 60 MHz
+xpc1 o2 pc f1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xpc2 o1 pc f2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* bottom sinks, 5 uA of each fold, from a copy of the top bias so they
+* follow the tops; long, matched, their gate is a dc bias
+xns1 o2 nbs vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xns2 o1 nbs vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpbs nbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnbs nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=20 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* common-mode sinks take the rest of each fold, 2 to 4 uA over the corners
+xnc1 o2 gc vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnc2 o1 gc vss vss sky130_fd_pr__nfet_01v8 w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* top bias: 2 uA diode at 1/12.5 of a top
-xnb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* common-mode loop: o1 and o2 against vref, 2 uA tail
+xcs1 cs o1 tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs2 cs o2 tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcr cr vref tc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xct tc ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcpd cs cs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcrd cr cr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcpm gc cs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xngd gc gc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vref, 1 uA into a narrow diode: 0.78 V at tt keeps the second stage's tail
+* and the cascodes 60 mV or more inside saturation at every corner
+xpvr vref pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnvr vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* top bias: 4 uA diode at 1/8 of a top, twice the earlier current, because
+* it charges the tops' 35 pF of gate at the end of the supply ramp
+xnb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * cascode gate: a cascode replica at 2 uA under a 245 kohm drop, so the
 * fold nodes sit about 0.5 V below vdd at every corner
 xnb3 pc ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpcd pc pc pcr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcd pc pc pcr vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrpc vdd pcr vss sky130_fd_pr__res_high_po w=0.35 l=250
 
-* output stage, 30 uA: load pmos at low Vov for vs up to 1.30 V at 1.62 V
-* pb2 diode 2 uA; xpo 15 x, xrpa and xrpb 1.5 x
-xnb2 pb2 ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpo vs pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=2 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.28
-* W/L 16.5 at L 2 gives the L 7 mirror's Vgs at 6 x its current, so o1 idles
-* at m1 (no systematic offset); short L keeps o1 light for the loop
-xn2 vs o1 vss vss sky130_fd_pr__nfet_01v8 w=33 l=2 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32
+* second stage, 30 uA: a pair takes o1 against o2, so both folds reach vs
+* and the common mode of the first stage is rejected here; its offset
+* divides by the first stage's gain
+xd1 vs o1 t2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xd2 dl o2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=150 l=4 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+* lvt mirror for vs up to 1.30 V at 1.62 V
+xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xl2 vs dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-* miller compensation, 3.7 pF, bottom plate on vs; about 10 kohm nulling
-* resistor puts the zero near the output pole (pm >= 57 deg, all corners)
-xcc nz vs sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-xrz o1 nz vss sky130_fd_pr__res_high_po w=0.35 l=11.5
+* compensation: 2.6 pF miller capacitor on o1 with an 8.4 kohm nulling
+* resistor, and on o2 a matching 2.6 pF made of two capacitors from va and
+* vb. o2 then integrates va + vb as well as the error, which puts a zero at
+* twice the closed-loop pole and halves the lag of vs behind its inputs;
+* the loop's bandwidth alone varies by 2 over the corners
+xcc nz vs sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xrz o1 nz vss sky130_fd_pr__res_high_po w=0.35 l=9
+xro o2 ff vss sky130_fd_pr__res_high_po w=0.35 l=9
+xcfa va ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcfb vb ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * wire estimates
 cw_vs vs vss 100f
 cw_f1 f1 vss 20f
 cw_f2 f2 vss 20f
 cw_o1 o1 vss 15f
-cw_m1 m1 vss 10f
+cw_o2 o2 vss 15f
+cw_ff ff vss 5f
+cw_dl dl vss 10f
+cw_t2 t2 vss 10f
+cw_gc gc vss 5f
+cw_cs cs vss 5f
+cw_cr cr vss 5f
+cw_tc tc vss 5f
+cw_nbs nbs vss 10f
+cw_vref vref vss 5f
 cw_pb pb vss 10f
 cw_pc pc vss 10f
-cw_pb2 pb2 vss 10f
 cw_pcr pcr vss 5f
 * isolated p-wells of the pairs to deep n-well, estimate
 cw_ta ta vss 200f
