@@ -39,12 +39,4 @@ xm12b x g12 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.
 xm12c x g12 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xm12d x g12 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
-* wire estimates
-cw_x x vss 100f
-cw_d135 d135 vss 60f
-cw_d11 d11 vss 40f
-cw_d24 d24 vss 40f
-cw_d67 d67 vss 40f
-* isolated p-well of m1-m7 to deep n-well, estimate
-cpw pw vss 400f
 .ends pcc_mult

@@ -53,11 +53,4 @@ xpr4 su pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 xsn su d24 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu pgs su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-cw_pgs pgs vss 80f
-cw_d24 d24 vss 60f
-cw_d67 d67 vss 60f
-cw_nf nf vss 20f
-cw_fd fd vss 5f
-cw_sd sd vss 5f
 .ends pcc_outmirror

@@ -123,33 +123,6 @@ xro o2 ff vss sky130_fd_pr__res_high_po w=0.35 l=9
 xcfa va ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xcfb vb ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
-* wire estimates
-cw_vs vs vss 100f
-cw_f1 f1 vss 20f
-cw_f2 f2 vss 20f
-cw_o1 o1 vss 15f
-cw_o2 o2 vss 15f
-cw_ff ff vss 5f
-cw_dl dl vss 10f
-cw_t2 t2 vss 10f
-cw_gc gc vss 5f
-cw_cs cs vss 5f
-cw_cr cr vss 5f
-cw_tc tc vss 5f
-cw_nbs nbs vss 10f
-cw_vref vref vss 5f
-cw_pb pb vss 10f
-cw_pc pc vss 10f
-cw_pcr pcr vss 5f
-* isolated p-wells of the pairs to deep n-well, estimate
-cw_ta ta vss 200f
-cw_tb tb vss 200f
-* wire estimates, replica nodes
-cw_qa qa vss 5f
-cw_qb qb vss 5f
-cw_ga ga vss 5f
-cw_gb gb vss 5f
-cw_pr pr vss 5f
 
 * start-up: a top starved by the slow pb diode leaves the fold nodes near
 * vss; xsd then lifts su and xsu pulls pb down until the folds conduct.
@@ -158,5 +131,4 @@ cw_pr pr vss 5f
 xsd su f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xss su ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsu pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_su su vss 5f
 .ends pcc_summer
