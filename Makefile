@@ -1,7 +1,7 @@
 CONFIG := signoff/correlator.toml
 RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 
-LAYOUT_CELLS := pcc_mult
+LAYOUT_CELLS := pcc_outmirror pcc_mult
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

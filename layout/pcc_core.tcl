@@ -145,6 +145,160 @@ proc row {inst model w l nf cx cy gtop cols gates tracks gtracks} {
     return $xs
 }
 
+# Rows and channels, for the cells other than the multiplier's array.
+# A device is placed by its lower-left corner. Its contact columns run down
+# on m1 into the channel below it and its gates up into the channel above.
+# A channel holds one m2 track per net; a net met in several channels is
+# joined by a vertical m3 spine. MIM plates come down or up on m4.
+
+proc clear_cell {} {
+    global term spine trk
+    array unset term; array unset spine; array unset trk
+    set term {}
+}
+
+# tracks of channel `chan`: one every 0.8 um from y, upwards (dir 1) or down
+proc channel {chan y dir nets} {
+    set k 0
+    foreach net $nets {
+        set ::trk($chan,$net) [expr {$y + $dir * 0.8 * $k}]
+        incr k
+    }
+}
+
+proc term {chan net x y kind} { lappend ::term [list $chan $net $x $y $kind] }
+
+proc place {inst model x y args} {
+    at $x $y $x $y
+    magic::gencell sky130::$model $inst {*}$args
+    select cell $inst
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1
+    if {abs($x1 - [g $x]) > 0.001 || abs($y1 - [g $y]) > 0.001} { error "$inst placed at $x1 $y1, not $x $y" }
+    select clear
+}
+
+# a transistor: cols, the nets of its nf + 1 contact columns; gates, the
+# nets of its fingers; returns the top of its gate contacts
+proc mos {inst model w l x y cols gates dn up} {
+    set nf [llength $gates]
+    if {[llength $cols] != $nf + 1} { error "$inst: [llength $cols] columns for $nf fingers" }
+    place $inst $model $x $y w $w l $l nf $nf guard 0 botc 0
+    if {[string match *pfet* $model]} { set x0 [expr {$x + 0.325}]; set yd [expr {$y + 0.31}]; set gc 0.32 } \
+    else { set x0 [expr {$x + 0.145}]; set yd [expr {$y + 0.13}]; set gc 0.275 }
+    set p [expr {$l + 0.29}]
+    foreach net $cols k [lseq 0 $nf] { term $dn $net [expr {$x0 + $k * $p}] [expr {$yd + 0.2}] col }
+    set yg [expr {$yd + $w + $gc}]
+    foreach net $gates k [lseq 0 [expr {$nf - 1}]] { term $up $net [expr {$x0 + ($k + 0.5) * $p}] $yg gate }
+    return [expr {$yg + 0.115}]
+}
+
+proc lseq {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
+
+# x where the next device starts, a gap after one of nf fingers at x
+proc after {model l nf x {gap 1.0}} {
+    set wd [expr {$nf * ($l + 0.29) + 0.29}]
+    if {[string match *pfet* $model]} { set wd [expr {$wd + 0.36}] }
+    return [expr {$x + $wd + $gap}]
+}
+
+# a res_high_po from the generator, upright: top end up, bottom end down
+proc res {inst w l x y top bot up dn} {
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    place $inst $model $x $y w $w l $l guard 0
+    set xc [expr {$x + $w / 2.0}]
+    set kind [expr {$w < 0.5 ? "rcol" : "col"}]
+    term $up $top $xc [expr {$y + $l + 4.0}] $kind
+    term $dn $bot $xc [expr {$y + 0.2}] $kind
+    return [expr {$y + $l + 4.16}]
+}
+
+# a MIM capacitor: top plate and bottom plate (its m4 strip on the right) each
+# to a channel, up or down
+proc mim {inst w l x y top bot tchan tdir bchan bdir} {
+    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l wmax 60 lmax 60
+    set xt [expr {$x + ($w + 0.4) / 2.0}]
+    set xb [expr {$x + $w + 1.6}]
+    set ht [expr {$l + 0.4}]
+    term $tchan $top $xt [expr {$tdir > 0 ? $y + $ht - 0.6 : $y + 0.6}] mim
+    term $bchan $bot $xb [expr {$bdir > 0 ? $y + $ht - 0.3 : $y + 0.3}] mimb
+    return [expr {$y + $ht}]
+}
+
+# a tap strip from x1 to x2 at y: p+ in the substrate or a p-well, or n+ in
+# an n-well; joined to its net's track at its left end
+proc tap {kind x1 x2 y chan net} {
+    at $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    if {$kind eq "p"} { paint psc } else { paint nsc }
+    at [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    paint li
+    at [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+    if {$kind eq "p"} { paint psd } else { paint nsd }
+    term $chan $net [expr {$x1 + 0.3}] $y tap
+}
+
+proc spine {net x args} { set ::spine($net) [list $x {*}$args] }
+
+proc via1at {x y} { at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
+proc via2at {x y} { at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]; sky130::via2_draw }
+proc via3at {x y} { at [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]; sky130::via3_draw }
+
+# every terminal straight to its track, the tracks, then the spines
+proc route {} {
+    global term trk spine
+    array set lo {}; array set hi {}
+    foreach t $term {
+        lassign $t chan net x y kind
+        if {![info exists trk($chan,$net)]} { error "no track for $net in channel $chan" }
+        set ty $trk($chan,$net)
+        switch $kind {
+            col - gate { vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.23; via1at $x $ty }
+            rcol { vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.25; via1at $x $ty }
+            tap { at [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]; sky130::mcon_draw
+                  vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.23; via1at $x $ty }
+            mim - mimb { vwire m4 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] [expr {$kind eq "mim" ? 1.0 : 0.48}]
+                  via3at $x $ty; via2at $x $ty; rect m3 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}] }
+        }
+        set key $chan,$net
+        if {![info exists lo($key)] || $x < $lo($key)} { set lo($key) $x }
+        if {![info exists hi($key)] || $x > $hi($key)} { set hi($key) $x }
+    }
+    # a net in more than one channel needs a spine
+    array set where {}
+    foreach key [array names trk] {
+        lassign [split $key ,] chan net
+        if {![info exists lo($key)]} continue
+        lappend where($net) $chan
+    }
+    foreach net [array names where] {
+        if {[llength $where($net)] > 1 && ![info exists spine($net)]} { error "$net is in channels $where($net) with no spine" }
+    }
+    foreach net [array names spine] {
+        lassign $spine($net) xs y1 y2
+        set ys {}
+        foreach chan $where($net) {
+            set key $chan,$net
+            set ty $trk($key)
+            lappend ys $ty
+            if {![info exists lo($key)] || $xs < $lo($key)} { set lo($key) $xs }
+            if {![info exists hi($key)] || $xs > $hi($key)} { set hi($key) $xs }
+            via2at $xs $ty
+        }
+        if {$y1 eq ""} { set y1 [tcl::mathfunc::min {*}$ys] }
+        if {$y2 eq ""} { set y2 [tcl::mathfunc::max {*}$ys] }
+        vwire m3 $xs [expr {min($y1, [tcl::mathfunc::min {*}$ys]) - 0.2}] [expr {max($y2, [tcl::mathfunc::max {*}$ys]) + 0.2}] 0.4
+    }
+    foreach key [array names lo] {
+        hwire m2 $trk($key) [expr {$lo($key) - 0.3}] [expr {$hi($key) + 0.3}] 0.4
+    }
+}
+
+# a port on its spine's end
+proc port {net {end top}} {
+    lassign $::spine($net) xs y1 y2
+    set y [expr {$end eq "top" ? $y2 : $y1}]
+    pin $net m3 $xs $y
+}
+
 # ------------------------------------------------------------- pcc_mult
 #
 # cir/pcc_mult.sp. The identity devices M1-M7 form a common-centroid array in
@@ -424,12 +578,145 @@ proc pcc_mult {} {
     return pcc_mult
 }
 
+# cir/pcc_outmirror.sp, from the bottom: the 6 pF MIM, the bias row, the
+# amplifiers, the small PMOS, the fast pair, and the slow pair's array at
+# the top edge, where d24 and d67 meet the multiplier.
+
+proc pcc_outmirror {} {
+    cellname create pcc_outmirror
+    load pcc_outmirror
+    clear_cell
+    set lvt sky130_fd_pr__nfet_01v8_lvt; set nmos sky130_fd_pr__nfet_01v8
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+
+    # spines left of the devices; the fast nodes between quiet ones
+    set x 0.0
+    foreach net {d24 vdd d67 vss nf ib fd tf pgs nr nq pr sd su ts d24s vcm} {
+        set x [expr {$x - 1.0}]; set xs($net) $x
+    }
+
+    # xcr, 6 pF from nr to vss, over channel cb
+    channel cb 0.0 1 {vss nr}
+    set ycap [mim XCR 55 55 1.0 3.0 nr vss cb -1 cb -1]
+
+    # bias row: ts ib(8) pr(2) tf(11) sharing vss columns
+    set sd {nr vss ts ib pr tf}
+    set y [expr {$ycap + 1.6 + 0.8 * [llength $sd] + 0.8}]
+    channel n2sd [expr {$y - 1.2}] -1 $sd
+    set cols {ts vss ib vss ib vss ib vss ib vss pr vss tf vss tf vss tf vss tf vss tf vss tf}
+    set top [mos XMB $nmos 4 4 1.0 $y $cols [lrepeat 22 ib] n2sd n2g]
+    tap p -0.6 96.0 [expr {$y - 0.55}] n2sd vss
+    channel n2g [expr {$top + 0.5}] 1 {ib}
+    set ytop [expr {$top + 0.5 + 0.2}]
+    # xrf, nr to nf, right of the rows
+    res XRF 0.35 30 100.0 [expr {$y - 1.0}] nf nr p6sd n2sd
+
+    # fast amplifier pair, slow amplifier pair, start-up
+    set sd {tf fd nf sd ts pgs su vss}
+    set y [expr {$ytop + 0.8 * [llength $sd] + 1.0}]
+    channel n3sd [expr {$y - 1.2}] -1 $sd
+    set x 1.0
+    set t1 [mos XFA $lvt 5 0.5 $x $y {tf tf fd tf nf tf tf} {tf d24s d24s vcm vcm tf} n3sd n3g]
+    set x [after $lvt 0.5 6 $x 1.5]
+    set t2 [mos XSA $lvt 0.5 8 $x $y {sd ts pgs} {nf nq} n3sd n3g]
+    set x [after $lvt 8 2 $x 1.5]
+    set t3 [mos XSN $nmos 1 1 $x $y {su vss} {d24} n3sd n3g]
+    set x [after $nmos 1 1 $x 1.5]
+    set t4 [mos XSU $nmos 0.42 4 $x $y {pgs vss} {su} n3sd n3g]
+    set x [after $nmos 4 1 $x]
+    tap p -0.6 $x [expr {$y - 0.55}] n3sd vss
+    set top [expr {max($t1, $t2, $t3, $t4)}]
+    set g {tf d24s vcm nf nq d24 su}
+    channel n3g [expr {$top + 0.5}] 1 $g
+    set ytop [expr {$top + 0.5 + 0.8 * ([llength $g] - 1) + 0.2}]
+
+    # small PMOS: replica sources, fast and slow loads, start-up source
+    set ynw [expr {$ytop + 2.0}]
+    set sd {vdd nr nq pr su fd nf sd pgs}
+    set y [expr {$ynw + 0.8 * [llength $sd] + 1.6}]
+    channel p6sd [expr {$y - 1.2}] -1 $sd
+    set x 1.0
+    set t1 [mos XPR23 $plvt 4 4 $x $y {nr vdd nq} {pr pr} p6sd p6g]
+    set x [after $plvt 4 2 $x]
+    set t2 [mos XPR1 $plvt 4 4 $x $y {pr vdd} {pr} p6sd p6g]
+    set x [after $plvt 4 1 $x]
+    set t3 [mos XPR4 $plvt 1 4 $x $y {su vdd} {pr} p6sd p6g]
+    set x [after $plvt 4 1 $x]
+    set t4 [mos XFL $plvt 4 0.5 $x $y {fd vdd nf} {fd fd} p6sd p6g]
+    set x [after $plvt 0.5 2 $x]
+    set t5 [mos XSL $plvt 2 4 $x $y {sd vdd pgs} {sd sd} p6sd p6g]
+    set x [after $plvt 4 2 $x]
+    tap n -0.6 $x [expr {$y - 0.55}] p6sd vdd
+    set top [expr {max($t1, $t2, $t3, $t4, $t5)}]
+    channel p6g [expr {$top + 0.5}] 1 {pr fd sd}
+    set ytop [expr {$top + 0.5 + 0.8 * 2 + 0.2}]
+    rect nwell -1.3 $ynw [expr {$x + 0.5}] [expr {$ytop + 0.6}]
+
+    # the fast pair and its replicas, each a 0.5/6 island: dummy nr nf1 nf2 nq dummy
+    set sd {vss nr d24 d67 nq}
+    set y [expr {$ytop + 0.8 * [llength $sd] + 2.2}]
+    channel n1sd [expr {$y - 1.2}] -1 $sd
+    set x 1.0
+    foreach {inst cols gnet} {XND1 {vss vss} vss XNR {vss nr} nr XNF1 {vss d24} nf
+                              XNF2 {d67 vss} nf XNQ {nq vss} nq XND2 {vss vss} vss} {
+        set top [mos $inst $nmos 0.5 6 $x $y $cols [list $gnet] n1sd n1g]
+        set x [after $nmos 6 1 $x]
+    }
+    tap p -0.6 $x [expr {$y - 0.55}] n1sd vss
+    channel n1g [expr {$top + 0.5}] 1 {vss nr nf nq}
+    set ytop [expr {$top + 0.5 + 0.8 * 3 + 0.2}]
+
+    # the slow pair, 5 rows of three 2-finger units (A xmp1 on d24, B xmp2 on
+    # d67, d a dummy unit) between end dummies; both centroids at the centre
+    set grid {
+        {A B A}
+        {B A B}
+        {A d B}
+        {B A B}
+        {B A A}
+    }
+    foreach dev {A B} {
+        set n 0; set sx 0; set sy 0
+        foreach line $grid r {-2 -1 0 1 2} {
+            foreach u $line c {-1 0 1} { if {$u eq $dev} { incr n; incr sx $c; incr sy $r } }
+        }
+        if {$n != 7 || $sx != 0 || $sy != 0} { error "slow pair $dev: $n units, centroid $sx $sy" }
+    }
+    array set drain {A d24 B d67 d vdd}
+    array set gate {A pgs B pgs d vdd}
+    set ynw [expr {$ytop + 1.5}]
+    set k 0
+    foreach line $grid {
+        set cols {vdd vdd}; set gates {vdd}
+        foreach u $line { lappend cols $drain($u) vdd; lappend gates $gate($u) $gate($u) }
+        lappend cols vdd; lappend gates vdd
+        set y [expr {$ytop + 0.8 * 3 + 1.6 + ($k == 0 ? 1.5 : 0.0)}]
+        channel a${k}sd [expr {$y - 1.2}] -1 {d24 vdd d67}
+        set top [mos XMP$k $plvt 10 20 1.0 $y $cols $gates a${k}sd a${k}g]
+        tap n -0.6 163.0 [expr {$y - 0.55}] a${k}sd vdd
+        channel a${k}g [expr {$top + 0.5}] 1 {pgs vdd}
+        set ytop [expr {$top + 0.5 + 0.8 + 0.2}]
+        incr k
+    }
+    rect nwell -1.3 $ynw 165.0 [expr {$ytop + 0.6}]
+
+    # spines; the ports run to the top edge
+    set yedge [expr {$ytop + 1.5}]
+    foreach net [array names xs] {
+        if {$net in {vdd vss d24 d24s d67 vcm ib}} { spine $net $xs($net) "" $yedge } else { spine $net $xs($net) }
+    }
+    route
+    foreach net {vdd vss d24 d24s d67 vcm ib} { port $net }
+    select top cell
+    return pcc_outmirror
+}
+
 # ------------------------------------------------------------------ main
 
 set out build/layout
 if {[info exists env(PCC_GDS_DIR)]} { set out $env(PCC_GDS_DIR) }
 file mkdir $out
-foreach cell {pcc_mult} {
+foreach cell {pcc_outmirror pcc_mult} {
     $cell
     load $cell
     select top cell
