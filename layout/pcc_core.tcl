@@ -253,6 +253,7 @@ proc route {} {
         switch $kind {
             col - gate { vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.23; via1at $x $ty }
             rcol { vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.25; via1at $x $ty }
+            m1 { via1at $x $ty }
             tap { at [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]; sky130::mcon_draw
                   vwire m1 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.23; via1at $x $ty }
             mim - mimb { vwire m4 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] [expr {$kind eq "mim" ? 1.0 : 0.48}]
@@ -711,12 +712,258 @@ proc pcc_outmirror {} {
     return pcc_outmirror
 }
 
+# the next row: its contact tracks below it; returns its y
+proc row_start {name sd {gap 1.0}} {
+    global ytop
+    set y [expr {$ytop + 0.8 * [llength $sd] + $gap}]
+    channel ${name}sd [expr {$y - 1.2}] -1 $sd
+    return $y
+}
+
+proc row_end {name top gates} {
+    global ytop
+    channel ${name}g [expr {$top + 0.5}] 1 $gates
+    set ytop [expr {$top + 0.5 + 0.8 * ([llength $gates] - 1) + 0.2}]
+}
+
+# columns and gates of a row of 2-finger units on a shared source, between
+# end dummies: units {drain gate ...}
+proc units {src list} {
+    set cols [list $src $src]; set gates [list $src]
+    foreach {d gt} $list { lappend cols $d $src; lappend gates $gt $gt }
+    lappend cols $src; lappend gates $src
+    return [list $cols $gates]
+}
+
+# cir/pcc_summer.sp, from the bottom: small NMOS, replica tails, bias row,
+# the tails, the MIM row, the resistors, the pairs in their p-wells, the
+# small PMOS and the tops.
+
+proc pcc_summer {} {
+    global ytop
+    cellname create pcc_summer
+    load pcc_summer
+    clear_cell
+    set lvt sky130_fd_pr__nfet_01v8_lvt; set nmos sky130_fd_pr__nfet_01v8
+    set plvt sky130_fd_pr__pfet_01v8_lvt; set pmos sky130_fd_pr__pfet_01v8
+
+    set x 0.0
+    foreach net {vs vdd va vsf vb vcm vss ib f1 f2 ta tb sa1 sa2 sb1 sb2 o1 o2 pb pc pcr ga gb pr
+                 qa qb ra rb ra1 ra2 rb1 rb2 nbs gc cs cr tc vref t2 dl nz ff su} {
+        set x [expr {$x - 1.0}]; set xs($net) $x
+    }
+    set ytop 0.0
+
+    # small NMOS: replica biases, second stage, common-mode loop, sinks
+    set y [row_start m1 {vss ga gb qa qb o1 o2 nbs gc vref pb cs tc cr t2 vs dl}]
+    set x 1.0; set top 0
+    foreach {inst model w l cols gates} [list \
+        XRS $nmos 2 16 {ga vss gb} {ib ib} \
+        XRDA $lvt 1 4 {qa ga} {qa} \
+        XRDB $lvt 1 4 {qb gb} {qb} \
+        XNS $nmos 6 20 {o2 vss o1} {nbs nbs} \
+        XNBS $nmos 2.6 20 {nbs vss} {nbs} \
+        XNC $nmos 3 10 {o2 vss o1} {gc gc} \
+        XNGD $nmos 1 10 {gc vss} {gc} \
+        XNVR $nmos 0.7 4 {vref vss} {vref} \
+        XSU $nmos 1 2 {pb vss} {su} \
+        XCS $lvt 2 2 {cs tc cs} {o1 o2} \
+        XCR $lvt 4 2 {cr tc} {vref} \
+        XD $lvt 5 0.5 {t2 vs t2 dl t2 dl t2 vs t2} {o1 o1 o2 o2 o2 o2 o1 o1}] {
+        set top [expr {max($top, [mos $inst $model $w $l $x $y $cols $gates m1sd m1g])}]
+        set x [after $model $l [llength $gates] $x 1.5]
+    }
+    tap p -0.6 $x [expr {$y - 0.55}] m1sd vss
+    row_end m1 $top {vss ib qa qb nbs gc vref su o1 o2}
+
+    # replica tails, 5 units each, interdigitated over two rows
+    foreach k {0 1} pattern {{ra ga rb gb ra ga rb gb ra ga} {rb gb ra ga rb gb ra ga rb gb}} {
+        set y [row_start r$k {vss ra rb}]
+        lassign [units vss $pattern] cols gates
+        set top [mos XRT$k $nmos 6.5 20 1.0 $y $cols $gates r${k}sd r${k}g]
+        tap p -0.6 246.0 [expr {$y - 0.55}] r${k}sd vss
+        row_end r$k $top {ga gb vss}
+    }
+
+    # bias row on ib: xnb4 (pr) at the left end, xss (su) at the right end,
+    # and between them ib(5) pb(2) pc tc t2(15) in 2-finger units on vss
+    set y [row_start b {vss pr ib pb pc tc t2 su}]
+    set cols {pr vss}
+    foreach d [concat [lrepeat 5 ib] pb pb pc tc [lrepeat 15 t2]] { lappend cols $d vss }
+    lappend cols su
+    set top [mos XBIAS $nmos 5 4 1.0 $y $cols [lrepeat 50 ib] bsd bg]
+    tap p -0.6 217.0 [expr {$y - 0.55}] bsd vss
+    row_end b $top {ib}
+
+    # tails xta (A) and xtb (B), 29 units each in six rows, ABBA
+    foreach k {0 1 2 3 4 5} {
+        set n [expr {$k == 5 ? 8 : 10}]
+        set list {}
+        for {set u 0} {$u < $n} {incr u} {
+            set a [expr {(($u + 1) / 2 + $k) % 2 == 0}]
+            if {$a} { lappend list ta ga } else { lappend list tb gb }
+        }
+        set y [row_start t$k {vss ta tb}]
+        lassign [units vss $list] cols gates
+        set top [mos XT$k $nmos 5 10 1.0 $y $cols $gates t${k}sd t${k}g]
+        tap p -0.6 228.0 [expr {$y - 0.55}] t${k}sd vss
+        row_end t$k $top {ga gb vss}
+    }
+
+    # MIM row: feedforward, Miller, source capacitors; plates down to channel c
+    set sd {ff va vb nz vs sa1 sa2 sb1 sb2}
+    set ytrk [expr {$ytop + 0.8 * [llength $sd] + 0.8}]
+    channel c [expr {$ytrk - 0.6}] -1 $sd
+    set y [expr {$ytrk + 1.8}]
+    set x 3.0; set top 0
+    foreach {inst s top_net bot_net} {XCFA 25.5 va ff XCFB 25.5 vb ff XCC 36 nz vs XCSA 16 sa1 sa2 XCSB 16 sb1 sb2} {
+        set top [expr {max($top, [mim $inst $s $s $x $y $top_net $bot_net c -1 c -1])}]
+        set x [expr {$x + $s + 5.0}]
+    }
+    set ytop [expr {$top + 1.2}]
+
+    # resistors: the legs in two 45 um halves each, A1 A2 B1 B2 B2 B1 A2 A1,
+    # the replica legs, the nulling pair and the 250 um cascode-bias resistor
+    # in five segments
+    set up {sa1 sa2 sb1 sb2 ta tb ra1 ra2 rb1 rb2 o1 o2 vdd rc2 rc4}
+    set dn {ram1 ram2 rbm1 rbm2 ra rb nz ff rc1 rc3 pcr}
+    set y [row_start rd $dn 1.4]
+    set x 1.0
+    foreach {leg top_net} {a1 sa1 a2 sa2 b1 sb1 b2 sb2 b2 tb b1 tb a2 ta a1 ta} {
+        set net [string map {a1 ram1 a2 ram2 b1 rbm1 b2 rbm2} $leg]
+        set t [res XRL$x 5.73 45 $x $y $top_net $net rug rdsd]
+        set x [expr {$x + 5.73 + 2.0}]
+    }
+    foreach {inst top_net bot_net l} {XRRA1 ra1 ra 36 XRRA2 ra2 ra 36 XRRB2 rb2 rb 36 XRRB1 rb1 rb 36
+                                       XRZ o1 nz 9 XRO o2 ff 9
+                                       XRC1 vdd rc1 50 XRC2 rc2 rc1 50 XRC3 rc2 rc3 50 XRC4 rc4 rc3 50 XRC5 rc4 pcr 50} {
+        res $inst 0.35 $l $x $y $top_net $bot_net rug rdsd
+        set x [expr {$x + 2.5}]
+    }
+    set ytop [expr {$y + 54.16}]
+    channel rug [expr {$ytop + 0.6}] 1 $up
+    set ytop [expr {$ytop + 0.6 + 0.8 * ([llength $up] - 1) + 0.2}]
+
+    # pairs B and A, each in its own isolated p-well over deep n-well, tied
+    # to its tail node; 2-finger units (source, drain, source) in a 9 x 3
+    # grid: A and B the two devices, d a dummy; both centroids at the centre
+    set grid {
+        {d A B B A B A B d}
+        {d d A B d A A d d}
+        {d B A B A B A B d}
+    }
+    foreach dev {A B} {
+        set n 0; set sx 0; set sy 0
+        foreach line $grid r {-1 0 1} {
+            foreach u $line c {-4 -3 -2 -1 0 1 2 3 4} { if {$u eq $dev} { incr n; incr sx $c; incr sy $r } }
+        }
+        if {$n != 9 || $sx != 0 || $sy != 0} { error "summer pair $dev: $n units, centroid $sx $sy" }
+    }
+    foreach pair {b a} {
+        if {$pair eq "a"} {
+            array set unit {A {sa1 f2 va} B {sa2 f1 vsf}}
+            set body ta; set rep {ra1 qa ra2}; set rg {va vsf}
+        } else {
+            array set unit {A {sb1 f2 vb} B {sb2 f1 vcm}}
+            set body tb; set rep {rb1 qb rb2}; set rg {vb vcm}
+        }
+        set ywell [expr {$ytop + 1.0}]
+        set xend 0
+        set ytop [expr {$ytop + 4.5}]
+        set nets [list $body {*}$rep f1 f2 [lindex $unit(A) 0] [lindex $unit(B) 0]]
+        set k 0
+        foreach line $grid {
+            set y [row_start p$pair$k $nets]
+            set x 4.0; set top 0
+            foreach u $line {
+                if {$u eq "d"} { set cols [list $body $body $body]; set gates [list $body $body] } else {
+                    lassign $unit($u) s d gt
+                    set cols [list $s $d $s]; set gates [list $gt $gt]
+                }
+                set top [mos XP$pair$k$x $lvt 5 8 $x $y $cols $gates p$pair${k}sd p$pair${k}g]
+                set x [after $lvt 8 2 $x 1.0]
+            }
+            if {$k == 1} {
+                set top [expr {max($top, [mos XR$pair $lvt 7 6 $x $y $rep $rg p$pair${k}sd p$pair${k}g])}]
+                set x [after $lvt 6 2 $x]
+            }
+            tap p 2.6 $x [expr {$y - 0.55}] p$pair${k}sd $body
+            set xend [expr {max($xend, $x)}]
+            row_end p$pair$k $top [list {*}$rg $body vdd]
+            incr k
+        }
+        set ytop [expr {$ytop + 3.0}]
+        ring dnwell 1.0 $ywell [expr {$xend + 3.0}] $ytop
+        term p${pair}2g vdd 0.97 $::trk(p${pair}2g,vdd) m1
+        set ytop [expr {$ytop + 6.0}]
+    }
+
+    # small PMOS: cascodes, their bias, common-mode loads, second-stage mirror
+    set ynw [expr {$ytop + 0.5}]
+    set y [row_start q {vdd f1 f2 o1 o2 pc pcr cs gc cr dl vs su} 2.5]
+    set x 1.0; set top 0
+    foreach {inst model w l cols gates} [list \
+        XPC1 $plvt 5 0.5 {f1 o2 f1 o2 f1 o2 f1} [lrepeat 6 pc] \
+        XPC2 $plvt 5 0.5 {f2 o1 f2 o1 f2 o1 f2} [lrepeat 6 pc] \
+        XPCD $plvt 7.5 0.5 {pc pcr} {pc} \
+        XCPM $plvt 4 2 {cs vdd gc vdd cs} {cs cs cs cs} \
+        XCRD $plvt 4 2 {cr vdd cr} {cr cr} \
+        XL $plvt 5 1 {vdd dl vdd vs vdd dl vdd vs vdd dl vdd vs vdd} [lrepeat 12 dl] \
+        XSD $pmos 1 1 {su vdd} {f1}] {
+        set top [expr {max($top, [mos $inst $model $w $l $x $y $cols $gates qsd qg])}]
+        set x [after $model $l [llength $gates] $x 1.5]
+    }
+    tap n -0.6 $x [expr {$y - 0.55}] qsd vdd
+    row_end q $top {pc cs cr dl f1}
+
+    # tops xpt1 (A, f1) and xpt2 (B, f2): 8 rows of 4 units, ABBA and BAAB
+    foreach k {0 1 2 3 4 5 6 7} {
+        if {$k % 2 == 0} { set list {f1 pb f2 pb f2 pb f1 pb} } else { set list {f2 pb f1 pb f1 pb f2 pb} }
+        set y [row_start u$k {vdd f1 f2}]
+        lassign [units vdd $list] cols gates
+        set top [mos XPT$k $pmos 5 20 1.0 $y $cols $gates u${k}sd u${k}g]
+        tap n -0.6 204.0 [expr {$y - 0.55}] u${k}sd vdd
+        row_end u$k $top {pb vdd}
+    }
+    # top bias diode, sink bias, vref source, replica bias diode
+    set y [row_start v {vdd pb nbs vref pr}]
+    lassign [units vdd {pb pb pb pb nbs pb}] cols gates
+    set x 1.0
+    set t1 [mos XPB $pmos 5 20 $x $y $cols $gates vsd vg]
+    set x [after $pmos 20 8 $x 1.5]
+    set t2 [mos XPVR $pmos 5 20 $x $y {vref vdd} {pb} vsd vg]
+    set x [after $pmos 20 1 $x 1.5]
+    set t3 [mos XPRD $pmos 5 20 $x $y {pr vdd} {pr} vsd vg]
+    set x [after $pmos 20 1 $x 1.5]
+    tap n -0.6 $x [expr {$y - 0.55}] vsd vdd
+    row_end v [expr {max($t1, $t2, $t3)}] {pb pr vdd}
+    # replica sources
+    set y [row_start w {vdd qa qb}]
+    set x 1.0
+    set t1 [mos XRPA $pmos 5 20 $x $y {qa vdd qa vdd} {pr pr pr} wsd wg]
+    set x [after $pmos 20 3 $x 1.5]
+    set t2 [mos XRPB $pmos 5 20 $x $y {qb vdd qb vdd} {pr pr pr} wsd wg]
+    set x [after $pmos 20 3 $x 1.5]
+    tap n -0.6 $x [expr {$y - 0.55}] wsd vdd
+    row_end w [expr {max($t1, $t2)}] {pr}
+    rect nwell -1.3 $ynw 213.0 [expr {$ytop + 0.6}]
+
+    set yedge [expr {$ytop + 1.5}]
+    foreach net [array names xs] {
+        if {$net in {vdd vss va vb vcm vs vsf ib}} { spine $net $xs($net) "" $yedge } else { spine $net $xs($net) }
+    }
+    route
+    foreach net {vdd vss va vb vcm vs vsf ib} { port $net }
+    select top cell
+    return pcc_summer
+}
+
 # ------------------------------------------------------------------ main
 
 set out build/layout
 if {[info exists env(PCC_GDS_DIR)]} { set out $env(PCC_GDS_DIR) }
 file mkdir $out
-foreach cell {pcc_outmirror pcc_mult} {
+foreach cell {pcc_outmirror pcc_summer pcc_mult} {
     $cell
     load $cell
     select top cell
