@@ -317,10 +317,10 @@ proc pcc_mult {} {
 
     # rows below the array: NMOS rows centred on yr, M9/M10 at xa, xmfp at xb,
     # xmfn at xc, M8 at xd8, M11/M12 at xe; d24 and d67 leave at xo; the
-    # resistor runs from xl, and d135 comes down at xd
+    # resistor runs from xl, and d135 comes down at xdn
     set yr -46.0
     set xa -53.5; set xb -33.0; set xc -18.5; set xd8 -5.5; set xe 21.5
-    set xo 45.0; set xl -45.0; set xd -56.0
+    set xo 45.0; set xl -45.0; set xdn -56.0
 
     cellname create pcc_mult
     load pcc_mult
@@ -423,7 +423,7 @@ proc pcc_mult {} {
     foreach net {d24 d67 d135} {
         set x1 [expr {$xu + $track($net) - 0.6}]
         set x2 [expr {$xv + $track($net) + 0.6}]
-        if {$net eq "d135"} { set x1 [expr {$xd - 0.4}] }
+        if {$net eq "d135"} { set x1 [expr {$xdn - 0.4}] }
         if {$net eq "d24"} { set x2 [expr {$xo + 0.4}] }
         if {$net eq "d67"} { set x2 [expr {$xo + 2.9}] }
         hwire m2 $bus($net) $x1 $x2 0.8
@@ -511,8 +511,8 @@ proc pcc_mult {} {
     via $xr $yr 1.0 0.5 2 3
     via $xr $xbus 1.0 1.6 3 4
     # d135: bus down to M9/M10's gate and drain tracks
-    vwire m3 $xd [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
-    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via $xd $y 0.6 0.3 2 3 }
+    vwire m3 $xdn [expr {$yr + 2.0}] [expr {$bus(d135) + 0.4}] 0.8
+    foreach y [list $bus(d135) $gA [expr {$yr + 2.5}]] { via $xdn $y 0.6 0.3 2 3 }
     # vdd: deep n-well ring down to the PMOS ring; M9/M10 sources onto its side; xmfp's source
     lassign $pring px1 py1 px2 py2
     set xvd [expr {$px1 + 1.0}]
