@@ -1,8 +1,7 @@
 CONFIG := signoff/correlator.toml
 RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 
-LAYOUT_CELLS := pcc_outmirror pcc_mult
-LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_GDS := build/layout/pcc_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: deps main build test unit signoff layout layout-png
@@ -33,14 +32,14 @@ signoff:
 	cat signoff/pending
 	signoff run $(CONFIG)
 
-# the drawn core: one Magic script writes every cell's GDS (never committed)
+# the drawn core: one Magic script writes its GDS (never committed)
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/pcc_core.tcl
+$(LAYOUT_GDS): layout/pcc_core.tcl
 	mkdir -p build/layout
 	PCC_GDS_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pcc_core.tcl > build/layout/magic.log 2>&1
 	@grep '^CELL' build/layout/magic.log
 
-# pictures of the drawn cells
+# picture of the drawn core
 layout-png: layout
-	for c in $(LAYOUT_CELLS); do klayout -zz -r layout/png.py -rd gds=build/layout/$$c.gds -rd png=build/layout/$$c.png; done
+	klayout -zz -r layout/png.py -rd gds=build/layout/pcc_core.gds -rd png=doc/pcc_core.png

@@ -1,5 +1,9 @@
 bandwidth: va to io into the ratio input, vb = +0.15 V and -0.15 V
 .include cir/pcc_core.sp
+* the blocks around the core, for a configuration that lists the core alone
+.include cir/pcc_bias.sp
+.include cir/pcc_ratio.sp
+.include cir/pcc_integ.sp
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}

@@ -425,7 +425,7 @@ proc pcc_mult {} {
         set x2 [expr {$xv + $track($net) + 0.6}]
         if {$net eq "d135"} { set x1 [expr {$xdn - 0.4}] }
         if {$net eq "d24"} { set x2 [expr {$xo + 0.4}] }
-        if {$net eq "d67"} { set x2 [expr {$xo + 2.9}] }
+        if {$net eq "d67"} { set x2 [expr {$xo - 1.6}] }
         hwire m2 $bus($net) $x1 $x2 0.8
         foreach xd [list $xu 0 $xv] {
             set xt [expr {$xd + $track($net)}]
@@ -565,10 +565,10 @@ proc pcc_mult {} {
     set ybot [expr {$yr - 10.5}]
     vwire m3 $xo $ybot [expr {$bus(d24) + 0.4}] 0.8
     via $xo $bus(d24) 0.6 0.5 2 3
-    vwire m3 [expr {$xo + 2.5}] $ybot [expr {$bus(d67) + 0.4}] 0.8
-    via [expr {$xo + 2.5}] $bus(d67) 0.6 0.5 2 3
+    vwire m3 [expr {$xo - 2.0}] $ybot [expr {$bus(d67) + 0.4}] 0.8
+    via [expr {$xo - 2.0}] $bus(d67) 0.6 0.5 2 3
     pin d24 m3 $xo [expr {$ybot + 0.5}]
-    pin d67 m3 [expr {$xo + 2.5}] [expr {$ybot + 0.5}]
+    pin d67 m3 [expr {$xo - 2.0}] [expr {$ybot + 0.5}]
 
     pin vdd m1 $xa $py2
     pin vss m1 0.0 $ny1
@@ -704,7 +704,7 @@ proc pcc_outmirror {} {
     # spines; the ports run to the top edge
     set yedge [expr {$ytop + 1.5}]
     foreach net [array names xs] {
-        if {$net in {vdd vss d24 d24s d67 vcm ib}} { spine $net $xs($net) "" $yedge } else { spine $net $xs($net) }
+        if {$net in {vdd vss d24 d24s d67 vcm ib}} { spine $net $xs($net) 0.0 $yedge } else { spine $net $xs($net) }
     }
     route
     foreach net {vdd vss d24 d24s d67 vcm ib} { port $net }
@@ -950,7 +950,7 @@ proc pcc_summer {} {
 
     set yedge [expr {$ytop + 1.5}]
     foreach net [array names xs] {
-        if {$net in {vdd vss va vb vcm vs vsf ib}} { spine $net $xs($net) "" $yedge } else { spine $net $xs($net) }
+        if {$net in {vdd vss va vb vcm vs vsf ib}} { spine $net $xs($net) 0.5 $yedge } else { spine $net $xs($net) }
     }
     route
     foreach net {vdd vss va vb vcm vs vsf ib} { port $net }
@@ -958,16 +958,121 @@ proc pcc_summer {} {
     return pcc_summer
 }
 
+# cir/pcc_core.sp: the summer (mirrored, its spines on its right edge), the
+# multiplier beside it and the output mirror under the multiplier, whose d24
+# and d67 spines line up with the multiplier's. Joins on m4 and m3, straight.
+
+proc inst {cell x y {flip 0}} {
+    at 0 0 0 0
+    getcell $cell
+    if {$flip} { sideways }
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+    set dx [g [expr {$x - $x1}]]; set dy [g [expr {$y - $y1}]]
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [g [expr {abs($dx)}]]um }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [g [expr {abs($dy)}]]um }
+    select clear
+}
+
+proc stack {x y from to} {
+    set names {mcon via1 via2 via3}
+    set size {0.17 0.26 0.28 0.32}
+    for {set m $from} {$m < $to} {incr m} {
+        set h [expr {[lindex $size $m] / 2.0}]
+        at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        sky130::[lindex $names $m]_draw
+    }
+    if {$to >= 3} { rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+}
+
+proc pcc_core {} {
+    cellname create pcc_core
+    load pcc_core
+    # summer spines at x 1 ... 43 (vs 1, vdd 2, va 3, vsf 4, vb 5, vcm 6, vss 7, ib 8)
+    foreach {net k} {vs 1 vdd 2 va 3 vsf 4 vb 5 vcm 6 vss 7 ib 8} { set sx($net) [expr {double($k)}] }
+    set mx 122.66; set my 261.33          ;# multiplier's array centre
+    set ox [expr {$mx + 46.0}]; set oy 0.3 ;# output mirror's origin
+    inst pcc_summer -246.12 0.3 1
+    inst pcc_mult [expr {$mx - 74.36}] [expr {$my - 56.5}]
+    inst pcc_outmirror [expr {$ox - 17.3}] 0.0
+    set otop [expr {$oy + 201.63}]        ;# the mirror's spine ends
+    set mbot [expr {$my - 56.5}]
+
+    # summer to the multiplier's gate buses, on m4 from each bus's m3 track
+    foreach {net ym xm} {va 23.5 -47.58 vb 25.0 -43.58 vs 26.5 -25.58 vcm 28.0 -21.58} {
+        set y [expr {$my + $ym}]; set x2 [expr {$mx + $xm}]
+        hwire m4 $y [expr {$sx($net) - 0.3}] [expr {$x2 + 0.3}] 0.5
+        stack $sx($net) $y 3 4
+        stack $x2 $y 3 4
+        pin $net m4 [expr {$sx($net) + 50.0}] $y
+    }
+    # the summer's vcm on to the mirror's vcm spine
+    set y [expr {$otop - 1.0}]
+    hwire m4 $y [expr {$sx(vcm) - 0.3}] [expr {$ox - 17.0 + 0.3}] 0.5
+    stack $sx(vcm) $y 3 4; stack [expr {$ox - 17.0}] $y 3 4
+
+    # d24 and d67, mirror spine to multiplier riser
+    foreach {net xo} {d24 -1.0 d67 -3.0} {
+        vwire m3 [expr {$ox + $xo}] [expr {$otop - 0.2}] [expr {$mbot + 0.5}] 0.4
+        pin $net m3 [expr {$ox + $xo}] [expr {($otop + $mbot) / 2.0}]
+    }
+
+    # supplies: under the multiplier, vdd (m4 at otop + 0.75) and vss (otop + 2.25)
+    # from the mirror to the summer; the multiplier's vdd from its deep n-well
+    # ring, its vss from its p-tap ring
+    set yv [expr {$otop + 0.75}]; set yg [expr {$otop + 2.25}]
+    vwire m3 [expr {$ox - 2.0}] [expr {$otop - 0.2}] [expr {$yv + 0.3}] 0.4
+    vwire m3 [expr {$ox - 4.0}] [expr {$otop - 0.2}] [expr {$yg + 0.3}] 0.4
+    hwire m4 $yv [expr {$sx(vdd) - 0.3}] [expr {$ox - 2.0 + 0.3}] 0.5
+    hwire m4 $yg [expr {$sx(vss) - 0.3}] [expr {$ox - 4.0 + 0.3}] 0.5
+    stack [expr {$ox - 2.0}] $yv 3 4; stack $sx(vdd) $yv 3 4
+    stack [expr {$ox - 4.0}] $yg 3 4; stack $sx(vss) $yg 3 4
+    set y [expr {$my + 2.0}]; set x [expr {$mx - 73.99}]
+    hwire m4 $y [expr {$sx(vdd) - 0.3}] [expr {$x + 0.3}] 0.5
+    stack $x $y 1 4; stack $sx(vdd) $y 3 4
+    set x [expr {$mx - 10.0}]; set y [expr {$my - 53.0}]
+    stack $x $y 1 4
+    vwire m4 $x [expr {$yg - 0.25}] [expr {$y + 0.25}] 0.5
+    pin vdd m4 [expr {$sx(vdd) + 30.0}] $yv
+    pin vss m4 [expr {$sx(vss) + 30.0}] $yg
+
+    # ports on the cells' own metal: summer and mirror spine ends, the
+    # multiplier's ib, d11, g12 and x
+    set stop [expr {520.875}]
+    foreach {net at} {vsf 4 ib_sum 8} {
+        rect m3 [expr {$at - 0.2}] [expr {$stop - 0.6}] [expr {$at + 0.2}] $stop
+        pin $net m3 $at [expr {$stop - 0.3}]
+    }
+    foreach {net at} {d24s -16.0 ib_om -6.0} {
+        set x [expr {$ox + $at}]
+        rect m3 [expr {$x - 0.2}] [expr {$otop - 0.4}] [expr {$x + 0.2}] [expr {$otop + 0.2}]
+        pin $net m3 $x [expr {$otop - 0.1}]
+    }
+    foreach {net xm ym} {ib_mult -17.0 -43.725 d11 -36.38 -48.5 g12 21.5 -41.725} {
+        set x [expr {$mx + $xm}]; set y [expr {$my + $ym}]
+        stack $x $y 2 4
+        hwire m4 $y [expr {$x - 2.0}] [expr {$x + 0.25}] 0.5
+        pin $net m4 [expr {$x - 1.5}] $y
+    }
+    set x [expr {$mx + 5.0}]; set y [expr {$my - 29.0}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    pin x m4 $x $y
+    select top cell
+    return pcc_core
+}
+
 # ------------------------------------------------------------------ main
 
 set out build/layout
 if {[info exists env(PCC_GDS_DIR)]} { set out $env(PCC_GDS_DIR) }
 file mkdir $out
-foreach cell {pcc_outmirror pcc_summer pcc_mult} {
+# one GDS for the whole core: a cell written a second time in one session
+# loses its generated resistor implant (RPM), so the leaves are not written
+# on their own
+foreach cell {pcc_outmirror pcc_summer pcc_mult pcc_core} {
     $cell
     load $cell
     select top cell
     puts "CELL $cell [lmap v [box values] {magic::i2u $v}]"
-    gds write $out/$cell.gds
 }
+gds write $out/pcc_core.gds
 quit -noprompt
