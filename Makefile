@@ -1,10 +1,11 @@
 CONFIG := signoff/correlator.toml
+CORE_CONFIG := signoff/pcc_core.toml
 RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 
 LAYOUT_GDS := build/layout/pcc_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps main build test unit signoff layout layout-png
+.PHONY: deps main build test unit signoff signoff-core layout layout-png
 
 # python packages the measurements and the plot import
 deps:
@@ -23,14 +24,18 @@ build:
 	python3 bench/gen_headroom.py > build/headroom.sp.new
 	cmp build/headroom.sp.new bench/headroom.sp
 
-test: deps build signoff unit
+test: deps build layout signoff unit
 
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff:
+# every configuration, the drawn core's after its GDS is built
+signoff: layout
 	cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
+
+signoff-core: layout
+	signoff run $(CORE_CONFIG)
 
 # the drawn core: one Magic script writes its GDS (never committed)
 layout: $(LAYOUT_GDS)

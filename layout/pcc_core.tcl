@@ -1,16 +1,14 @@
-# pcc_core.tcl: the drawn core of the correlator (cir/pcc_core.sp), hand-placed
-# from the kit's own generators (sky130::*_draw through magic::gencell, and the
-# kit's ring and via procedures). For now it draws pcc_mult alone.
+# Draws the correlator's core (cir/pcc_core.sp) and its three cells,
+# pcc_summer, pcc_mult and pcc_outmirror, from the kit's device generators,
+# and writes $PCC_GDS_DIR/pcc_core.gds (default build/layout).
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pcc_core.tcl
 #
-# writes $PCC_GDS_DIR/<cell>.gds (default build/layout). All lengths in um.
-# Layers: m1 inside devices; m2 horizontal (row tracks, buses); m3 vertical
-# (tracks over the matched array, risers); m4 horizontal (x straps and x bus).
+# Lengths in um. Inside the multiplier's array: m2 horizontal, m3 vertical,
+# m4 for the x straps. Elsewhere: m1 from each device to its channel, m2
+# tracks, m3 spines, m4 for MIM plates and the joins in pcc_core.
 
 snap internal
-
-# ---------------------------------------------------------------- helpers
 
 # a number on the 5 nm grid
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -94,8 +92,6 @@ proc pin {name layer x y} {
     label $name FreeSans 0.5um 0 0 0 c $layer
 }
 
-# ---------------------------------------------------- a row of fingers
-#
 # A generator row of nf fingers (w each, length l) centred at cx cy, wired by a
 # table: cols, one net per contact column, and gates, one net per finger
 # ("-" for none); a net ending in "/b" is taken from the bottom gate strip.
@@ -300,13 +296,11 @@ proc port {net {end top}} {
     pin $net m3 $xs $y
 }
 
-# ------------------------------------------------------------- pcc_mult
-#
 # cir/pcc_mult.sp. The identity devices M1-M7 form a common-centroid array in
 # an isolated p-well (net pw) over deep n-well; the rest sits below it.
 
 proc pcc_mult {} {
-    # ---- sizes, as in cir/pcc_mult.sp (w per finger = w / nf)
+    # sizes, as in cir/pcc_mult.sp (w per finger = w / nf)
     set Wi 2.0;  set Li 17.0   ;# M1-M7: nfet_01v8_lvt w=12 l=17 nf=6, 3 units of 2 fingers each
     set W9 14.0; set L9 2.0    ;# M9 w=112 nf=8, M10 w=56 nf=4: pfet_01v8_lvt
     set W11 8.0; set L11 1.0   ;# M11 w=32 nf=4, M12a-d w=32 nf=4 each: nfet_01v8
@@ -325,7 +319,7 @@ proc pcc_mult {} {
     cellname create pcc_mult
     load pcc_mult
 
-    # ---- the identity array
+    # the identity array
     # Rows of 8 fingers: a dummy, three units (2 fingers sharing a drain,
     # sources x on both sides) and a dummy. Each device has one unit in each
     # unit column and three rows that sum to zero, so every centroid is the
@@ -447,7 +441,7 @@ proc pcc_mult {} {
     foreach net {va vb vs vcm} { pin $net m2 [expr {$xu + $track($net) - 0.35}] $bus($net) }
     pin x m4 5.0 $xbus
 
-    # ---- below the array: PMOS in an n-well (left), NMOS in a p-tap ring (right),
+    # below the array: PMOS in an n-well (left), NMOS in a p-tap ring (right),
     # the resistor between them and the x bus
     set pring [list -73.0 [expr {$yr - 10.0}] [expr {$xb + 4.5}] [expr {$yr + 10.0}]]   ;# n-tap ring of the PMOS
     set nring [list [expr {$xc - 3.0}] [expr {$yr - 7.0}] [expr {$xe + 18.0}] [expr {$yr + 7.0}]]    ;# p-tap ring of the NMOS
@@ -490,7 +484,7 @@ proc pcc_mult {} {
     device RFB sky130_fd_pr__res_high_po_0p35 $xrc $yres 90 w $Rw l $Rl guard 1
     foreach xe_ [list $xl $xx] { via $xe_ $yres 1.6 0.26 1 2; via $xe_ $yres 1.0 0.5 2 3 }
 
-    # ---- wiring below the array
+    # wiring below the array
     # pw: p-tap ring of the array, xmfp2's drain, the resistor
     vwire m3 $xl $yres [expr {-$ry}] 1.0
     via $xl -$ry 0.6 0.6 1 3
@@ -1059,8 +1053,6 @@ proc pcc_core {} {
     select top cell
     return pcc_core
 }
-
-# ------------------------------------------------------------------ main
 
 set out build/layout
 if {[info exists env(PCC_GDS_DIR)]} { set out $env(PCC_GDS_DIR) }

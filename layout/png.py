@@ -1,4 +1,4 @@
-# klayout -zz -r layout/png.py -rd gds=build/layout/pcc_mult.gds -rd png=build/layout/pcc_mult.png
+# klayout -zz -r layout/png.py -rd gds=build/layout/pcc_core.gds -rd png=doc/pcc_core.png
 # A picture of a GDS: the top cell, all levels, the kit's usual layers only.
 import pya
 
@@ -24,4 +24,4 @@ while not it.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1600, 950)
+view.save_image(png, 1100, 1000)

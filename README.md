@@ -44,9 +44,24 @@ Every figure below comes from the schematic: the six leaf netlists with
 junction areas and estimated wire loads, simulated by `signoff run` at the
 five corners of the specification (tt; ss at 1.62 V and -40 and 105 C; ff at
 1.98 V and -40 and 105 C) and, for the offset rows, 30 mismatch samples at tt.
-The run that made them is named in the heading of the table. No layout has
-been drawn or extracted yet, and the model is not built, so no figure comes
-from either.
+The run that made them is named in the heading of the table, which predates
+the drawn core and the removal of the core's wire estimates. The model is not
+built, so no figure comes from it.
+
+The core (summer, multiplier and output mirror) is drawn by
+layout/pcc_core.tcl from the kit's generators (doc/pcc_core.png, 580 by
+521 um) and signed off alone by signoff/pcc_core.toml: zero DRC errors in the
+KLayout deck and in Magic, an LVS match, and the bandwidth row on the
+extracted core with the bias, ratio and integrator blocks as schematics.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| f3db, vb = +0.15 V (MHz, at least 2) | 22.9 | 4.36 | 23.5 | 21.9 | 23.5 |
+| Peak to 2 MHz, vb = +0.15 V (dB) | 0.48 | 0 | 0.92 | 0.13 | 1.31 |
+| f3db, vb = -0.15 V (MHz) | 36.4 | 32.1 | 42.0 | 34.6 | 47.2 |
+| Peak to 2 MHz, vb = -0.15 V (dB) | 0 | 0.52 | 0.36 | 0 | 0 |
+
+signoff/correlator.toml still simulates the three cells as schematics.
 
 Run: signoff run of signoff/correlator.toml through .ci/run on a clean clone, 2026-12-25, schematic netlists. Worst value over the corners (and over the samples, for the offset rows).
 

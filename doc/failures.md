@@ -215,3 +215,33 @@ to about 0.1 V (a symmetrical OTA did). The copy's sigma went from 1.08 to
 pmos runs at a lower overdrive and a higher gm. With source degeneration the
 pair ran out of room at ss_hot, where pgs fell to 0.05 V and the fast loop
 slowed to 4 to 6 MHz. The lvt pair stays.
+
+## Layout: shorts and rule errors while drawing the core
+
+Each was found by LVS or DRC on the drawn cell and mended in
+layout/pcc_core.tcl.
+
+- In the output mirror's bias row the tap strip's contact sat 0.25 um from
+  the first contact column, so their first-metal risers touched and ts, tf
+  and pr came out on vss. Tap strips now start left of the devices and take
+  their contact there.
+- The MIM plates' via stacks sat 0.6 um below the 6 pF capacitor's bottom
+  plate; unrelated third metal must keep 1.34 um from a MIM (capm.11) and
+  1.2 um from its bottom plate (capm.2b). The channel under the capacitor
+  moved down.
+- The summer's replica pair (two fingers) was sized as one finger, so the
+  deep n-well ring of its p-well ran over its second finger and put vsf and
+  vcm on vdd. The ring is now placed from the drawn width.
+- The two isolated p-wells of the summer sat 3 um apart and the PMOS n-well
+  3 um above the upper one; deep n-wells need 6.3 um between them and 4.5 um
+  to any other n-well.
+- A cell that Magic writes to GDS a second time in one session loses its
+  generated resistor implant (RPM, 86/20), and every res_high_po then
+  extracts as res_generic_po. The script now writes one GDS, pcc_core.gds,
+  which holds the leaves as well.
+- Port spines that stopped at their net's lowest track left the core's joins
+  open where they landed below it (the summer's vdd, the mirror's vcm). Port
+  spines now run the full height of their cell.
+- In pcc_mult the new x of the d135 riser reused the name of a loop
+  variable, so the d135 bus was drawn from the wrong end and M1, M3 and M5
+  lost their drains.
