@@ -18,7 +18,7 @@ BLOCKS = [
     ("summer", "pcc_summer", "xcore.xsum", ["xsd", "xss", "xsu"]),
     ("mult", "pcc_mult", "xcore.xmult", []),
     ("multbias", "pcc_mult", "xcore.xmult", []),
-    ("outmirror", "pcc_outmirror", "xcore.xom", ["xsp", "xsn", "xsu"]),
+    ("outmirror", "pcc_outmirror", "xcore.xom", ["xpr4", "xsn", "xsu"]),
     ("ratio", "pcc_ratio", "xratio", []),
     ("integ", "pcc_integ", "xinteg", ["xmns", "xmps", "xmnd", "xmni", "xmpi"]),
 ]

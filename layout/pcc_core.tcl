@@ -604,7 +604,7 @@ proc pcc_outmirror {} {
     channel n2g [expr {$top + 0.5}] 1 {ib}
     set ytop [expr {$top + 0.5 + 0.2}]
     # xrf, nr to nf, right of the rows
-    res XRF 0.35 30 100.0 [expr {$y - 1.0}] nf nr p6sd n2sd
+    res XRF 0.35 8 100.0 [expr {$y - 1.0}] nf nr p6sd n2sd
 
     # fast amplifier pair, slow amplifier pair, start-up
     set sd {tf fd nf sd ts pgs su vss}
@@ -613,7 +613,7 @@ proc pcc_outmirror {} {
     set x 1.0
     set t1 [mos XFA $lvt 5 0.5 $x $y {tf tf fd tf nf tf tf} {tf d24s d24s vcm vcm tf} n3sd n3g]
     set x [after $lvt 0.5 6 $x 1.5]
-    set t2 [mos XSA $lvt 0.5 8 $x $y {sd ts pgs} {nf nq} n3sd n3g]
+    set t2 [mos XSA $lvt 2 8 $x $y {sd ts pgs} {nf nq} n3sd n3g]
     set x [after $lvt 8 2 $x 1.5]
     set t3 [mos XSN $nmos 1 1 $x $y {su vss} {d24} n3sd n3g]
     set x [after $nmos 1 1 $x 1.5]
@@ -647,14 +647,14 @@ proc pcc_outmirror {} {
     set ytop [expr {$top + 0.5 + 0.8 * 2 + 0.2}]
     rect nwell -1.3 $ynw [expr {$x + 0.5}] [expr {$ytop + 0.6}]
 
-    # the fast pair and its replicas, each a 0.5/6 island: dummy nr nf1 nf2 nq dummy
+    # the fast pair and its replicas, each a 1/6 island: dummy nr nf1 nf2 nq dummy
     set sd {vss nr d24 d67 nq}
     set y [expr {$ytop + 0.8 * [llength $sd] + 2.2}]
     channel n1sd [expr {$y - 1.2}] -1 $sd
     set x 1.0
     foreach {inst cols gnet} {XND1 {vss vss} vss XNR {vss nr} nr XNF1 {vss d24} nf
                               XNF2 {d67 vss} nf XNQ {nq vss} nq XND2 {vss vss} vss} {
-        set top [mos $inst $nmos 0.5 6 $x $y $cols [list $gnet] n1sd n1g]
+        set top [mos $inst $nmos 1 6 $x $y $cols [list $gnet] n1sd n1g]
         set x [after $nmos 6 1 $x]
     }
     tap p -0.6 $x [expr {$y - 0.55}] n1sd vss

@@ -245,3 +245,38 @@ layout/pcc_core.tcl.
 - In pcc_mult the new x of the d135 riser reused the name of a loop
   variable, so the d135 bus was drawn from the wrong end and M1, M3 and M5
   lost their drains.
+
+## Summer: the fold mirror's pole and the lag of the closed loop
+
+The first summer closed its loop near 3 MHz and lagged 32 deg at 2 MHz, so the
+direct path could not match a fast copy. Its fold mirror (14/7) matched to the
+offset budget only at a size whose pole sat near the loop's crossover. The
+summer is now a folded cascode with two high-impedance outputs and no mirror at
+the bottom: a differential second stage takes o1 against o2, and a small
+common-mode loop sets the level of both folds against vref. The pairs are
+90/8 (the same 720 um2, L 8 halves the grid error that their output
+conductance makes between the two common modes), the leg resistors 5.73/90,
+and a 0.5 pF capacitor across each pair's sources lifts the degeneration above
+a few MHz. o2 also takes 2.6 pF from va and vb, so the second fold integrates
+va + vb as well as the error: a zero at about twice the closed-loop pole halves
+the lag of vs. Measured: summer_pm 63 to 102 deg with the crossover at 4.9 to
+10.7 MHz over the five corners, summer_dc 0.116 mV at tt, supply 367 uA at tt,
+and the bandwidth rows met at every corner with the regulated ratio input
+(schematic with wire estimates). The top bias diode runs at 4 uA because it charges the tops' 35 pF of
+gate at the end of the supply ramp.
+
+## Output mirror: the slow amplifier's pair out of saturation when hot
+
+The headroom bench put the slow amplifier's output device xsa2 18 mV into
+triode at ss_hot and left it 50 mV at ss_cold. Its gate sits at the fast
+pair's replica level nq, 1.20 V at ss_hot, because the 0.5/6 fast pair ran at
+a high overdrive (and a narrow device's raised threshold), and its drain is
+pgs, which the slow pair pulls to 0.67 V at the grid's corners. Lowering the
+slow pair's own overdrive does not help: with vgs - vdsat near vth the margin
+is about pgs - nq + vth. The fast pair and its replicas are now 1/6 (nq 0.95 V
+at the slow corners), the slow pair 2/8, and rf 8 kohm instead of 30 kohm,
+because the wider fast pair's gm first pushed the fast loop's crossover to 31
+to 55 MHz with 43 to 57 deg. Measured on the schematic: xsa2 keeps 163 mV at
+ss_hot and 168 mV at ss_cold, the tail 190 mV or more; the output mirror's
+loop has 64 to 85 deg at 18 to 34 MHz; bandwidth f3db 3.08 MHz at ss_cold,
+peaks at most 1.9 dB at either sign of vb.
