@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write a DC-grid bench's .nodeset include from its own operating points.
 
-    python3 bench/gen_nodeset.py RUN_SP BENCH
+    python3 bench/gen_nodeset.py RUN_SP BENCH [--both-speeds]
 
 RUN_SP is a deck that signoff wrote for BENCH (build/signoff/
 correlator.sim.BENCH/spec/BENCH/CORNER/run.sp, with cells.spice beside it and
@@ -9,11 +9,11 @@ signoff's .spiceinit in ../../../spice/).  The script solves that deck's
 operating point (the grid centre) at the five corners of
 signoff/correlator.limits.toml and writes bench/nodeset/BENCH.inc: each node's
 tt value at 1.8 V, and the mean of the cold and hot corners at 1.62 V (ss) and
-1.98 V (ff), since vdd is all a deck can tell the corners apart by.  It leaves
-out the nodes that change with the speed input (offset runs both speeds from
-one set of nodesets: a wrong logic level as the starting guess costs the
-second sweep its Newton start) and any node whose cold and hot corners are
-more than 2*FIT_V apart.
+1.98 V (ff), since vdd is all a deck can tell the corners apart by.  With
+--both-speeds (offset, which runs both speeds from one set of nodesets) it
+leaves out the nodes that change with the speed input: a wrong logic level as
+the starting guess costs the second sweep its Newton start.  The benches that
+keep one speed need those logic nodes in the guess most of all.
 
 Why the DC grids need it (doc/failures.md): without a .nodeset the first point
 of every row of a `dc vas ... vbs ...` sweep fails plain Newton from the
@@ -81,6 +81,7 @@ def operating_point(folder, deck):
 
 def main():
     run_sp, bench = sys.argv[1], sys.argv[2]
+    both_speeds = "--both-speeds" in sys.argv[3:]
     folder = os.path.dirname(os.path.abspath(run_sp))
     deck = open(run_sp).read()
     # the deck's own nodesets (an older include) only speed these solves up
@@ -91,7 +92,7 @@ def main():
     # tt's own value there, and the mean of the cold and hot corners elsewhere
     kept, speed, off = [], [], []
     for node in sorted(set.intersection(*(set(op) for op in ops))):
-        if abs(slow.get(node, ops[0][node]) - ops[0][node]) > SPEED_V:
+        if both_speeds and abs(slow.get(node, ops[0][node]) - ops[0][node]) > SPEED_V:
             speed.append(node)
             continue
         tt, ss, ff = ops[0][node], (ops[1][node] + ops[2][node]) / 2, (ops[3][node] + ops[4][node]) / 2
@@ -99,7 +100,7 @@ def main():
         (kept if miss <= FIT_V else off).append((node, tt, ss, ff))
     lines = [f"* {bench}: starting guess for the DC grid, written by bench/gen_nodeset.py from the",
              "* grid centre: tt's value at 1.8 V, the mean of cold and hot at 1.62 (ss) and 1.98 V (ff)",
-             "* left out, set by the speed input: " + " ".join(speed),
+             "* left out, set by the speed input: " + (" ".join(speed) or "none"),
              f"* left out, cold and hot more than {2 * FIT_V * 1e3:.0f} mV apart: "
              + (" ".join(node for node, *_ in off) or "none")]
     lines += [f".nodeset v({node})={{vdd<1.71 ? {ss:.4f} : vdd<1.89 ? {tt:.4f} : {ff:.4f}}}"

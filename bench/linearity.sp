@@ -28,6 +28,10 @@ xratio vdd 0 d67r d67r vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
+* starting guess: without it every grid point falls back to gmin stepping
+* (bench/gen_nodeset.py says why); the answer is the same within the tolerances
+.include bench/nodeset/linearity.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -28,6 +28,10 @@ vamm iintr iint 0
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
+* starting guess: without it every grid point falls back to gmin stepping
+* (bench/gen_nodeset.py says why); the answer is the same within the tolerances
+.include bench/nodeset/offset.inc
+
 .control
 * 3 x 3 grid, va inner: index 3 jb + ia, with -, 0, + at 0, 1, 2
 dc vas 0.85 1.1501 0.15 vbs 0.85 1.1501 0.15

@@ -26,6 +26,10 @@ xratio vdd 0 d67 d67 vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
+* starting guess: without it every grid point falls back to gmin stepping
+* (bench/gen_nodeset.py says why); the answer is the same within the tolerances
+.include bench/nodeset/summer_dc.inc
+
 .control
 save v(va) v(vb) v(vcm) v(xcore.vs)
 dc vas 0.85 1.1501 0.025 vbs 0.85 1.1501 0.025
