@@ -215,3 +215,41 @@ to about 0.1 V (a symmetrical OTA did). The copy's sigma went from 1.08 to
 pmos runs at a lower overdrive and a higher gm. With source degeneration the
 pair ran out of room at ss_hot, where pgs fell to 0.05 V and the fast loop
 slowed to 4 to 6 MHz. The lvt pair stays.
+
+## DC grids: every point by gmin stepping
+
+The 13 x 13 grids (linearity, summer_dc, headroom) took 20 minutes of CPU
+each at tt: 132,000 Newton iterations, 169 of 169 points reached by dynamic
+gmin stepping. Two things combine.
+
+- The first point of each row of `dc vas ... vbs ...` starts from ngspice's
+  junction guess and fails plain Newton (not in 2000 iterations, nor with
+  reltol at 1e-3): the summer's loops (its folds f1/f2 and outputs o1/o2, the
+  second stage, the common-mode loop) start far from their solution together
+  with the loops around it (d24, d67, ret, x, and the integrator's reset loop
+  at iint/vout). A starting guess for the summer's nets and the top-level nets
+  lets Newton converge in 19 iterations; a guess for either alone, or for
+  every node outside the core (716 nodes), does not.
+- After a point was reached by gmin or source stepping, no later point of the
+  row converges by Newton from its neighbour, not in 3000 iterations, although
+  the same Newton started from the same node voltages (as a nodeset for an op)
+  converges in 8. The solution moves smoothly (no node more than 25 mV per
+  25 mV step), and neither reltol 1e-3, gmin, gshunt, pivrel 0.1 or 0.9 nor
+  KLU changes it. It lies in what ngspice's sweep keeps from the fallback,
+  most likely the matrix ordering chosen at the fallback's first step, with
+  1e-3 S on every node or the sources at zero, far from the operating point.
+  A row whose first point converges by Newton keeps converging by Newton.
+
+No circuit defect was found (no floating node, no discontinuity at the sizes
+used), so each grid bench includes a nodeset from the grid centre
+(bench/gen_nodeset.py). An earlier nodeset of all 780 nodes cost more than
+it saved after the summer grew: ngspice clears the matrix row of each nodeset
+node in each of a row's first iterations by a search over all 5700 unknowns,
+0.4 s an iteration, so summer_dc took 500 s of CPU with 1,483 iterations.
+The nodeset now holds only the top-level nets and the core's nets (75 nodes).
+The core's nets are written twice, as xcore.xsum.f1 for the schematic and
+xcore.xsum_f1 for the flat extracted core, with plain values (tt's, and only
+nets within 0.2 V of tt at every corner): ngspice-45 ignores a plain .nodeset
+on a missing node with a warning but rejects a {...}-valued one as a syntax
+error, which voids the run. An `.if` on vdd around plain nodesets broke the
+kit's model parameters and cannot be used either.
