@@ -53,6 +53,10 @@ xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
 xratio vdd 0 d67 d67 vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
+
+* starting guess: without it every grid point falls back to gmin stepping
+* (bench/gen_nodeset.py says why); the answer is the same within the tolerances
+.include bench/nodeset/headroom.inc
 """
 
 
