@@ -1,5 +1,6 @@
 CONFIG := signoff/correlator.toml
 CORE_CONFIG := signoff/pcc_core.toml
+HEADROOM_CONFIG := signoff/headroom.toml
 RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 
 LAYOUT_GDS := build/layout/pcc_core.gds
@@ -32,7 +33,7 @@ unit:
 # every configuration, the drawn core's after its GDS is built
 signoff: layout
 	cat signoff/pending
-	status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIG) $(CORE_CONFIG) $(HEADROOM_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 signoff-core: layout
 	signoff run $(CORE_CONFIG)
