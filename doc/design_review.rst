@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the kit's model cards. A second reading of the plan and the
-specification found four more cases (C1 to C4). Each finding is kept here with
-the row or test that covers it.
+specification found four more cases (C1 to C4). The first whole circuit was
+reviewed with its clean-clone CI run and path measurements (B1 to B5), and the
+revised core (two-path output mirror, new summer) by one fresh reviewer given
+only the specification, the plan and the revised netlists (V1 to V4). Each
+finding is kept here with the row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +101,87 @@ the row or test that covers it.
      - serious
      - The ramp is fitted with sine and cosine terms at 30, 60 and 90 kHz.
      - tests/test_measure.py (pure quadrature ripple at several phases)
+   * - B1
+     - The direct path (summer, M6, M7) and the output mirror's copy did not
+       match in the band: io = 4.26 D - 3.26 C per volt of va at
+       vb = +0.15 V, D lagged 69 deg and C fell to 0.55 at -121 deg at
+       2 MHz (ff_hot); f3db 0.17 to 0.42 MHz over the corners.
+     - fatal
+     - Both paths fast: the summer a folded cascode with two outputs and a
+       feed-forward zero (closed loop 5 to 11 MHz, 63 deg or more), the
+       output mirror in two paths, a slow large pair for the DC copy and a
+       fast small pair above the hand-over (crossover 18 to 34 MHz).
+     - bandwidth.f3db_mhz on the extracted core at every corner
+       (signoff/correlator.toml and signoff/pcc_core.toml); project rows
+       bandwidth_peak, bandwidth_neg and bandwidth_neg_peak (vb = +-0.15 V)
+   * - B2
+     - X fell to 0.13 V at ff_hot, where M12 kept 36 mV and M8 48 mV.
+     - serious
+     - M9 and M10 112/2 and 56/2, so that M10 copies half of M9 at any vsd;
+       X stays at 0.18 V or more at ff_hot.
+     - headroom.min_margin_mv >= 50 at every corner (signoff/headroom.toml,
+       on the schematic: the flat extracted core has no device names)
+   * - B3
+     - 3 sigma of 10.0 and 11.9 % FS at a_pos and b_pos from 30 samples,
+       whose 3-sigma estimate carries about 13 % relative error.
+     - serious
+     - Summer and output mirror rebuilt (see B1); ratio path cut; one
+       300-sample run of the offset bench outside CI, recorded with its
+       split by block in doc/failures.md.
+     - offset rows at 30 samples in CI; the 300-sample record
+   * - B4
+     - CI took 27 minutes on 8 cores before layout: every point of the three
+       13 x 13 DC grids fell back to gmin stepping, and the 60 us start-up
+       transient took 12 minutes at tt.
+     - serious
+     - Generated nodesets (bench/gen_nodeset.py) for the DC grids, for the
+       schematic and the extracted core's names; every grid point now
+       converges by Newton (doc/failures.md, DC grids). The transient
+       benches' time on the extracted core: see doc/failures.md.
+     - the clean-clone run's time (README)
+   * - B5
+     - The flat extracted core hides the devices and inner nets that the
+       headroom bench and the loop-break benches probe.
+     - serious
+     - The loop breaks (vs/vsf, d11/g12, d24/d24s) are ports of pcc_core,
+       joined one level up; headroom runs on the schematic in
+       signoff/headroom.toml.
+     - every bench of signoff/correlator.toml runs with the core extracted
+   * - V1
+     - The output mirror's slow amplifier pair (0.5/8 lvt, gate at the fast
+       pair's replica level near 1.11 V) kept 48 mV at ss_cold, grid
+       corner (+,+), and its source node sat high because of the pair's high
+       vgs.
+     - serious
+     - The fast pair and its replicas 1/6 (nq 0.95 V at the slow corners),
+       the slow pair 2/8, rf 8 kohm; xsa2 keeps 163 mV or more at ss_cold
+       and ss_hot.
+     - headroom row at ss_cold and ss_hot
+   * - V2
+     - The ratio input is not a virtual ground in the band: its regulator
+       crosses near 0.3 to 0.45 MHz, so d67 sees 54 to 80 kohm at 2 MHz;
+       io stays flat only because the core's output impedance is high, and
+       0.5 pF more at d67 moved f3db at ss_cold from 4.2 to 3.2 MHz in the
+       reviewer's deck.
+     - serious (margin)
+     - The regulated input is kept; the bandwidth bench loads the core with
+       the ratio block's own devices. A once-off run with 0.5 pF more at the
+       ratio input on the extracted core gave f3db 3.10 MHz at ss_cold and
+       no roll-off to 2 MHz at ff_hot (doc/crossings.md).
+     - bandwidth rows; the once-off run in doc/crossings.md
+   * - V3
+     - The fast pair is class A at 2.5 uA: a full-scale tone above about
+       0.3 MHz would cut it off and slew d24.
+     - minor
+     - None for the 30 kHz pilot (the slow loop carries all but about 7 %
+       of the swing at 30 kHz); the large-signal limit belongs in the
+       datasheet.
+     - datasheet (not written yet)
+   * - V4
+     - A transient's io read-back at ss_cold differed by 2 to 5 % FS from
+       the operating point, because reltol acts on the 40 uA currents whose
+       difference is io.
+     - minor
+     - Checked on the function and quadrature benches (doc/failures.md,
+       transient benches).
+     - function, quadrature
