@@ -6,7 +6,7 @@ RATIO_RUN := build/signoff/correlator.sim.ratio/spec/ratio/tt
 LAYOUT_GDS := build/layout/pcc_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps main build test unit signoff signoff-core layout layout-png
+.PHONY: deps main build test unit signoff signoff-core layout layout-png crossings
 
 # python packages the measurements and the plot import
 deps:
@@ -49,3 +49,7 @@ $(LAYOUT_GDS): layout/pcc_core.tcl
 # picture of the drawn core
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/pcc_core.gds -rd png=doc/pcc_core.png
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: layout
+	python3 crossings/run.py

@@ -318,3 +318,86 @@ nets within 0.2 V of tt at every corner): ngspice-45 ignores a plain .nodeset
 on a missing node with a warning but rejects a {...}-valued one as a syntax
 error, which voids the run. An `.if` on vdd around plain nodesets broke the
 kit's model parameters and cannot be used either.
+
+## Ratio input: a common-gate input at d67 (tried, not used)
+
+The regulated pmos input held d67 through a loop that crossed over near
+0.35 MHz, so at 2 MHz d67 moved about 58 kohm times the signal current, and the
+core's own capacitance at d67 took 7 to 18 % of io. An lvt common-gate device,
+in its own p-well with its body on d67, now sits between the pmos and d67. The
+regulator holds mid, the node between them, and a separate gate amplifier
+holds d67 at vcm. The input impedance is set by the common gate's 1/gm.
+
+## Common gate at the lowest input current
+
+At ss_hot and ff_hot the grid takes io down to -2.3 uA, so the common gate
+carried 7.7 uA, and in weak inversion at 105 C its 1/gm was 6 to 7 kohm. The
+gate amplifier cannot help much at 10 MHz without losing phase margin to the
+pole of d67. 2.5 uA more now runs through the common gate, sourced at mid by a
+pmos mirror and sunk at d67 by two bias units. The mismatch of that pair adds
+to io one to one, which is why it was kept at 2.5 uA.
+
+## Common gate with a longer channel
+
+A 200/1 common gate had 0.64 pF of cgs, and above the gate amplifier's
+crossover its gate followed d67, so the impedance at 10 MHz rose to 16 to
+33 kohm. The device is now 150/0.5 with 1.25 pF from gc to vss, which keeps the
+gate quiet at high frequency and sets the amplifier's dominant pole.
+
+## Offset of the mid level
+
+The first regulator pair (1/8 against 32/8) sat in moderate inversion and held
+mid 0.2 to 0.24 V above vcm, which left the input pmos 11 mV from triode at
+ss_hot. A 4/8 against 64/8 pair in weak inversion gives 0.09 to 0.15 V, which
+tracks the common gate's own vdsat over temperature.
+
+## Regulator phase margin with the mid capacitor
+
+The 1 pF at mid and the nulling resistor put a pole near 0.8 MHz, and the
+regulator had 46 deg at ff_hot with io at -5 uA. Its tail is now two stacked
+units at 0.16 uA and the resistor about 320 kohm, which gives at least 70 deg
+in reg_pm over the corners and the grid's corners.
+
+## Diode and leg stacks of different lengths
+
+Making the 64-unit diode from 3-unit stacks and the legs from 12-unit stacks
+would have cut the diode's area four times. The kit's model does not compose
+in series: the ratio came out 3 to 5 % low, differently for the nmos and pmos
+sides, which is an offset of several % FS. Diode and legs are the same stack.
+
+## Regular-threshold pmos for matching
+
+pfet_01v8 matches about twice as well as the lvt pmos, but needs 1.69 V of vsg
+at 2.5 uA at ss_cold, more than the supply. Every pmos in the ratio stays lvt.
+
+## Bias-leg pmos at higher overdrive
+
+Legs of eight 0.5/20 units pulled gp to 0.34 V at ss_cold, which put the
+reference's cascode in triode. The legs are ten 1/20 units, the old w/l at four
+times the area, and gp stays at or above 0.47 V.
+
+## Slow-speed offset of the ratio path
+
+The single slow leg pair sets the slow figure. Ten 0.5/20 nmos units in series
+matched only about 13 % better than six, because the units near the source
+carry most of the sensitivity to vth, so the nmos leg was not lengthened
+further. The ratio path's own offset in slow speed stays above 1 % FS (sigma).
+
+## Extra current source in triode at ss_hot
+
+The pmos that sources the common gate's extra 2.5 uA at mid was first four
+10/20 units in series. At ss_hot its vsd (0.47 V) was 84 mV short of its
+vdsat, so it delivered less than the sink took and the input pmos made up the
+difference. Two units in series keep it in saturation with 59 mV or more.
+
+## Ratio input: why the common gate was not kept
+
+The common-gate input lowered the impedance at d67 to 4 to 5 kohm, but its
+extra 2.5 uA pair added 1.5 % FS of systematic offset at ss_hot, its slow
+offset was 1.76 % FS sigma, and its headroom fell to -2 mV at ss_cold. Once
+the summer and the output mirror were made fast, the bandwidth rows were met
+at every corner with the regulated pmos input (its 54 to 80 kohm at 2 MHz is
+carried by the core's high output impedance; 0.5 pF more at d67 still leaves
+3.1 MHz at ss_cold on the extracted core), so the regulated input stays and
+the common gate was dropped.
+
