@@ -401,3 +401,37 @@ carried by the core's high output impedance; 0.5 pF more at d67 still leaves
 3.1 MHz at ss_cold on the extracted core), so the regulated input stays and
 the common gate was dropped.
 
+
+## Ratio path offset: the input copy sets the floor
+
+The ratio path's own offset was estimated per device at tt with io = 0: each
+device's gate was moved by its kit mismatch sigma in turn and the change of
+the net integrator current, referred to full scale, was summed in quadrature.
+It gave 1.8 % FS sigma in fast speed and 2.8 % in slow speed. The /4 copy of
+the input pmos (one lvt 16/16 unit against four) took 1.4 % in both speeds,
+the bias-leg reference unit 0.6 % and the I_B sink 0.3 %. In slow speed the
+single leg pair added 1.9 % (pmos) and 1.3 % (nmos), because each leg carries
+I_B/256 and its error reaches io multiplied by 256. A 30-sample run of the
+same netlist read only 1.2 and 2.1 %, a low draw: 28 samples of the next
+netlist agreed with its own per-device estimate.
+
+The legs are now twelve 0.5/20 nmos and ten 1/20 lvt pmos in series. In a
+stack the drain-end device carries most of the sensitivity, yet twelve nmos
+units matched 1.9 times better than six in a leg bench at 39 nA. The copy is
+two units into a 128-unit diode (1.1 % in place of 1.4 %), and the bias units
+are two 20/20 devices in series (0.11 % in place of 0.21 % a unit), with rb
+shortened so that the cascodes keep their margin. The estimate became 1.2 % FS
+in fast speed and 1.7 % in slow speed (28 samples: 1.22 and 1.79 %), against
+0.8 and 1.0 %: the lvt copy still dominates. Larger input and copy units would cut it, but their gate
+capacitance at pg lowers the regulator's second pole and the fraction of
+the input signal that reaches pg through the Miller capacitor, which the
+bandwidth rows need. An nmos regulated input with an nfet copy (three times
+better matched than the lvt pmos) would remove most of it; it changes the
+regulator and was not tried.
+
+These changes grew the ratio block from 1065 to 2436 devices and its device
+area from about 11,700 to 40,000 um2, which would have slowed every
+whole-circuit bench about twice for a cut of the ratio path's fast sigma from
+about 1.8 to 1.2 % FS; they were not taken into the product, and the slow
+offset rows stay open in signoff/pending. The nmos regulated input with an
+nfet copy is the next attempt.
