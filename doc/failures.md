@@ -306,8 +306,7 @@ gmin stepping. Two things combine.
   A row whose first point converges by Newton keeps converging by Newton.
 
 No circuit defect was found (no floating node, no discontinuity at the sizes
-used), so each grid bench includes a nodeset from the grid centre
-(bench/gen_nodeset.py). An earlier nodeset of all 780 nodes cost more than
+used), so each grid bench includes a nodeset (bench/gen_nodeset.py). An earlier nodeset of all 780 nodes cost more than
 it saved after the summer grew: ngspice clears the matrix row of each nodeset
 node in each of a row's first iterations by a search over all 5700 unknowns,
 0.4 s an iteration, so summer_dc took 500 s of CPU with 1,483 iterations.
@@ -318,6 +317,16 @@ nets within 0.2 V of tt at every corner): ngspice-45 ignores a plain .nodeset
 on a missing node with a warning but rejects a {...}-valued one as a syntax
 error, which voids the run. An `.if` on vdd around plain nodesets broke the
 kit's model parameters and cannot be used either.
+
+With the extracted core (700 devices in place of about 100 instances) the
+offset bench's mismatch samples still fell back at most of their 18 points:
+its sweep starts at the grid corner (0.85 V, 0.85 V), 0.3 V of vs away from
+the centre that the guess was solved at, and with a mismatch draw on top the
+first point failed Newton in some samples (8 CPU minutes each) and not in
+others (1 minute). The guess is now solved at each sweep's first point; the
+same failing sample fell back at 4 points in place of 18 (3 CPU minutes).
+On the extracted core a grid point still costs about twice the schematic's
+(linearity 394 s of CPU at tt against 218 s).
 
 ## Ratio input: a common-gate input at d67 (tried, not used)
 
