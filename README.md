@@ -18,22 +18,23 @@ p-well that is forward-biased 0.2 V above their common source.
 ```
  va ──┬───────────────────────────► M1,M2 (gate va)
  vb ──┼─┬─────────────────────────► M3,M4 (gate vb)        pcc_outmirror
-vcm ──┼─┼─┬─► pcc_summer ── vs ───► M5,M6 (gate va+vb)    regulated PMOS
-      │ │ │   (DDA, x1,             M7    (gate vcm)       mirror, holds
-      └─┴─┘    degenerated pairs)                           d24 = d67 = vcm
-                                   pcc_mult: sources at X
-                 ib ─────────────► M8 sets X; M9-M12 return i1+i3+i5
+vcm ──┼─┼─┬─► pcc_summer ── vs ───► M5,M6 (gate va+vb)    two paths: slow
+      │ │ │   (folded-cascode       M7    (gate vcm)       lvt pair (DC copy)
+      └─┴─┘    DDA, x1, 5-11 MHz)                          + fast nmos pair
+                                   pcc_mult: sources at X   (18-34 MHz loop),
+                 ib ─────────────► M8 sets X; M9-M12 return  holds d24 = vcm
                                    d24 ──────────────────► copied to d67
                                    d67: io = I_B + Io ───────────┐
  iref ─► pcc_bias ─► 10 uA to each block                        ▼
-                                            ┌─────────────────────────────────┐
-                                            │ pcc_ratio: regulated input at   │
-                                            │ d67, /4 copy, 64-unit diode,    │
-                                            │ 8 legs: fast 8 to iint, slow 1  │
- fast, hold (logic) ──────────────────────► │ (7 to vref); bias legs return   │
-                                            │ I_B; make-before-break drivers  │
-                                            └──────────────┬──────────────────┘
-                                                           │ iint (Io/32, Io/256)
+        pcc_core = summer + multiplier + output mirror ┌──────────────────────────┐
+        (drawn: layout/pcc_core.tcl)                   │ pcc_ratio: regulated     │
+                                                       │ input at d67, /4 copy,   │
+                                                       │ 64-unit diode, 8 legs:   │
+ fast, hold (logic) ─────────────────────────────────► │ fast 8 to iint, slow 1   │
+                                                       │ (7 to vref); bias legs   │
+                                                       │ return I_B               │
+                                                       └────────────┬─────────────┘
+                                                                    │ iint (Io/32, Io/256)
                                    vref ─► pcc_integ: two-stage Miller OTA, NMOS
                                            lvt input; Cint 20 pF mim; reset ── vout
 ```
