@@ -14,16 +14,22 @@ def swing_margin(t, v, edge, vdd, pilot_hz=PILOT_HZ):
     if edge < t[0] or stop > t[-1]:
         raise FitError(f"swing window {edge * 1e6:.2f}-{stop * 1e6:.2f} us is not inside the record")
     inside = (t >= edge) & (t <= stop)
-    low = np.min(v[inside]) - SWING_LOW_V
-    high = (vdd - SWING_LOW_V) - np.max(v[inside])
+    # the window's own ends, interpolated: a ramp's extreme sits there, and the
+    # nearest sample may lie a whole time step inside
+    seen = np.concatenate([v[inside], np.interp([edge, stop], t, v)])
+    low = np.min(seen) - SWING_LOW_V
+    high = (vdd - SWING_LOW_V) - np.max(seen)
     return min(low, high)
 
 
 def settle_time(t, signals, tolerance=0.01):
     """Time after which every signal stays within tolerance of its final value.
 
-    Each final value is the last sample. A signal that leaves its band in the
-    last fifth of the record has not shown that it settled, which raises.
+    Each final value is the last sample. The time is where the signal last
+    enters its band, interpolated between the last sample outside and the next
+    one, so it does not depend on the simulator's time step. A signal that
+    leaves its band in the last fifth of the record has not shown that it
+    settled, which raises.
     """
     t = np.asarray(t, dtype=float)
     worst = t[0]
@@ -32,13 +38,15 @@ def settle_time(t, signals, tolerance=0.01):
         final = y[-1]
         if final == 0:
             raise FitError("final value is zero: no relative band")
-        outside = np.nonzero(np.abs(y - final) > tolerance * abs(final))[0]
+        excess = np.abs(y - final) - tolerance * abs(final)
+        outside = np.nonzero(excess > 0)[0]
         if len(outside) == 0:
             continue
         last = outside[-1]
         if t[last] > t[0] + 0.8 * (t[-1] - t[0]):
             raise FitError("signal is still moving in the last fifth of the record")
-        worst = max(worst, t[last + 1])
+        share = excess[last] / (excess[last] - excess[last + 1])
+        worst = max(worst, t[last] + share * (t[last + 1] - t[last]))
     return worst
 
 

@@ -30,6 +30,13 @@ class Swing(unittest.TestCase):
         t, v = self.ramp(0.8, 8e3)
         self.assertLess(swing_margin(t, np.minimum(v, 1.75), 5e-6, 1.8), 0)
 
+    def test_window_end_between_samples(self):
+        # samples 1 us apart: the ramp's top at the window's end is interpolated
+        t, v = self.ramp(0.8, 4e3)
+        coarse = np.arange(0, t[-1], 1e-6)
+        margin = swing_margin(coarse, np.interp(coarse, t, v), 5e-6, 1.8)
+        self.assertAlmostEqual(margin, 1.6 - (0.8 + 4e3 * 4 * PERIOD), places=6)
+
     def test_short_record_fails(self):
         t, v = self.ramp(0.8, 4e3)
         with self.assertRaises(FitError):
@@ -44,6 +51,12 @@ class Settle(unittest.TestCase):
         expected = 3e-6 * np.log(100)
         self.assertAlmostEqual(settle_time(t, [fast, slow]) / expected, 1, places=2)
         self.assertAlmostEqual(settle_time(t, [slow, fast]) / expected, 1, places=2)
+
+    def test_coarse_steps_keep_the_time(self):
+        # 0.2 us steps: the band's edge is found between samples
+        t = np.arange(0, 60e-6, 0.2e-6)
+        slow = 1 - np.exp(-t / 3e-6)
+        self.assertAlmostEqual(settle_time(t, [slow]) / (3e-6 * np.log(100)), 1, places=3)
 
     def test_unsettled_fails(self):
         t = np.linspace(0, 60e-6, 601)
