@@ -28,8 +28,10 @@ cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
+* max step 0.5 us, 1/67 of a pilot period: the tones and vout need no finer
+* step, and the step control still takes small ones at the hold edge
 save v(vout) v(hold) v(bench)
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata inphase.txt v(vout) v(hold)
 .endc
 .end

@@ -28,14 +28,16 @@ cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
+* max step 0.5 us, 1/67 of a pilot period: the tones and vout need no finer
+* step, and the step control still takes small ones at the hold edge
 save v(vout) v(hold) v(bench)
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata inphase.txt v(vout) v(hold)
 alter @vas[sin] = [ 1.0 0.1 30k 0 0 90 ]
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata quadrature.txt v(vout) v(hold)
 alter @vas[sin] = [ 1.0 0 30k 0 0 0 ]
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata zero.txt v(vout) v(hold)
 .endc
 .end

@@ -28,18 +28,20 @@ cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
+* max step 0.5 us, 1/67 of a pilot period: the tones and vout need no finer
+* step, and the step control still takes small ones at the hold edge
 save v(vout) v(hold) v(bench)
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata fast_inphase.txt v(vout) v(hold)
 alter @vas[sin] = [ 1.0 0 30k 0 0 0 ]
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata fast_zero.txt v(vout) v(hold)
 let supply = v(bench)[0]
 alter vfastn dc = $&supply
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata slow_zero.txt v(vout) v(hold)
 alter @vas[sin] = [ 1.0 0.1 30k 0 0 0 ]
-tran 20n 155u 0 50n
+tran 20n 155u 0 500n
 wrdata slow_inphase.txt v(vout) v(hold)
 .endc
 .end

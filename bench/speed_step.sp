@@ -28,8 +28,10 @@ cload vout 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
+* max step 0.5 us: the speed edges are breakpoints, and each 6.5 us fit
+* window beside them keeps 13 samples or more
 save v(vout) v(hold) v(fast) v(bench)
-tran 20n 130u 0 20n
+tran 20n 130u 0 500n
 wrdata speed_step.txt v(vout) v(fast)
 .endc
 .end
