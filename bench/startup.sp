@@ -28,11 +28,18 @@ xratio vdd 0 d67r d67r vcm iint vref fast ib_ratio pcc_ratio
 xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
 cload vout 0 5p
 
+* gear integration: the trapezoidal rule leaves the capacitive part of
+* i(vio) alternating from one step to the next (0.7 % of io at ss_cold with
+* 20 ns steps), and the 1 % band then reads that alternation as unsettled
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(x) i(vio)
-tran 10n 60u 0 20n
+* max step 50 ns, a tenth of the loops' 0.5 us start-up ringing, which sets
+* where io last enters its band; 0.1 us put that time 50 ns late at tt
+tran 10n 60u 0 50n
 wrdata startup.txt v(x) i(vio)
 .endc
 .end
