@@ -488,3 +488,32 @@ The row holds at ss_cold by about 40 ns, so a change in numerics of that size
 decides it: the start-up needs margin of its own. Each transient still begins
 with an operating point by dynamic gmin stepping (about 650 iterations, 10 to
 13 s), now about a third of the ratio bench.
+
+## Offset: the budget at the measured working point, and the runs
+
+30 samples at tt, schematic, with the summer rebuilt and the first two-path
+mirror (before the mirror's headroom change): 3 sigma about the mean 8.34
+(zero), 9.19 (a_pos), 9.59 (b_pos) % FS fast and 9.27, 10.13, 10.80 % FS
+slow; a_pos and b_pos missed in slow speed. An earlier split by block (30
+samples, tt, first summer) gave sigma at a_pos and b_pos: M1 to M7 2.0, the
+summer 1.9 and 2.4, the ratio path 1.25, the copy 1.1 % FS; the new summer's
+share is about 1.2 to 1.4 % FS by difference. A per-device estimate of the
+ratio path (each gate moved by its kit sigma in turn) gave 1.8 % FS fast and
+2.8 % FS slow, the lvt /4 copy at the input 1.4 % of it; a longer-leg,
+two-unit-copy ratio cut that to 1.2 and 1.8 % but doubled the ratio's device
+count and was not taken (above). A reading of the revised plan put the
+two-path mirror's own new term, the fast pair against itself, at 0.5 to
+0.9 % FS, with the slow pair at 1.2 to 2.0 %.
+
+30 samples at tt on the extracted core (signoff sim offset --samples 30,
+the netlist of this commit): 3 sigma about the mean 7.71 (zero), 8.20
+(a_pos), 7.47 (a_neg), 8.90 (b_pos), 7.12 (b_neg) % FS fast and 9.07, 9.43,
+8.94, 9.48, 8.97 % FS slow: every row met, the slow ones with less than the
+13 % margin that a 30-sample estimate needs. The extracted netlist draws its
+mismatch per finger, so these are a different draw from the schematic's.
+
+The 300-sample run was started on the schematic and stopped after 10
+samples: in most mismatch samples the DC sweep falls back to gmin stepping
+at every point (about 5 CPU minutes a sample under load), so 300 samples
+needed far longer than could be given to it. It stays open in
+signoff/pending.
