@@ -30,18 +30,16 @@ cload vout 0 5p
 
 * gear integration: the trapezoidal rule leaves the capacitive part of
 * i(vio) alternating from one step to the next (0.7 % of io at ss_cold with
-* 20 ns steps), and the 1 % band then reads that alternation as unsettled.
-* trtol=1 (7 by default) holds the step control's error estimate to the
-* tolerances themselves, so the steps follow the loops' start-up ringing,
-* which sets where io last enters its band
-.option method=gear trtol=1
+* 20 ns steps), and the 1 % band then reads that alternation as unsettled
+.option method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(x) i(vio)
-* max step 0.1 us, a fifth of that 0.5 us ringing
-tran 10n 60u 0 100n
+* max step 50 ns, a tenth of the loops' 0.5 us start-up ringing, which sets
+* where io last enters its band; 0.1 us put that time 50 ns late at tt
+tran 10n 60u 0 50n
 wrdata startup.txt v(x) i(vio)
 .endc
 .end

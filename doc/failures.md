@@ -323,46 +323,42 @@ kit's model parameters and cannot be used either.
 
 With the extracted core (702 devices where the schematic had about 100
 instances) a whole-circuit Newton iteration costs about 20 ms, 60 % of it in
-loading the devices, and every transient bench was bound by its maximum step,
-not by its signals: function, quadrature, ratio and swing took one step each
-50 ns (3,150 accepted points per 155 us run, 10 rejected), speed_step each
-20 ns, startup each 20 ns. At tt the seven transient benches took 2,480 s of CPU
-a corner (ratio 838 s, quadrature 673 s, speed_step 395 s).
+loading the devices, and every transient bench was bound by its maximum step, not by its
+signals: function, quadrature, ratio and swing took one step each 50 ns
+(3,150 accepted points per 155 us run, 10 rejected), speed_step each 20 ns,
+startup each 20 ns. At tt the seven transient benches took 2,480 s of CPU a
+corner (ratio 838 s, quadrature 673 s, speed_step 395 s).
 
-- The tones are at 30 kHz and vout integrates them, so the tone benches and
-  speed_step now allow 0.5 us (1/67 of a pilot period); the step control still
-  takes small steps at the hold and speed edges. At tt and ss_cold the slopes
-  and the ratio agree with the 50 ns runs to 5 or 6 digits, quadrature.rel_pct
-  within 0.0002 points, swing.margin_v within 0.03 mV and speed_step.step_mv
-  within 1 uV; ratio went from 838 to 161 s at tt, quadrature from 673 to
-  100 s.
+- The tones are at 30 kHz and vout integrates them, so the tone benches
+  and speed_step now allow 0.5 us (1/67 of a pilot period); the step
+  control still takes small steps at the hold and speed edges. At tt and
+  ss_cold the slopes and the ratio agree with the 50 ns runs to 5 or 6
+  digits, quadrature.rel_pct within 0.0002 points, swing.margin_v within
+  0.03 mV and speed_step.step_mv within 1 uV; ratio went from 838 to 161 s
+  at tt, quadrature from 673 to 100 s.
 - settle_time now interpolates where a signal enters its band, and
   swing_margin reads vout at its window's ends, so neither figure depends on
   the step.
 - In startup the trapezoidal rule left the capacitive part of i(vio)
-  alternating from one step to the next, undamped: 0.7 % of io at ss_cold with
-  the fixed 20 ns step (0.02 % at tt). Its last sample, which is the final
-  value, and the band's edge moved with it, so startup.settle_us read 20.49 us
-  at ss_cold; the mean of io over 50 to 60 us is the same in every run. With
-  gear integration the alternation is gone. Where io last enters its band is
-  set by the loops' 0.5 us start-up ringing, and gear with the default step
-  control put it 30 to 60 ns late (50 ns maximum step) against 13.34 to
-  13.36 us at tt with either rule at 20 ns. The bench now uses gear with trtol=1,
-  which holds the error estimate to the tolerances themselves, and a 0.1 us
-  maximum step: 13.37 us at tt, 19.97 us at ss_cold (19.96 to 19.97 us with
-  gear or trap at 50 ns, reltol 1e-4 or 1e-5), 14.14 us at ff_cold (14.10 with
-  trap and 14.12 with gear at 20 ns).
+  alternating from one step to the next, undamped: 0.7 % of io at ss_cold
+  with the fixed 20 ns step (0.02 % at tt). Its last sample, which is the
+  final value, and the band's edge moved with it, so startup.settle_us read
+  20.49 us at ss_cold; the mean of io over 50 to 60 us is the same in every
+  run. With gear integration the alternation is gone: 19.96 us at ss_cold
+  (gear at 50 ns and reltol 1e-5: 19.97 us) and 13.38 us at tt (13.34 to
+  13.36 us at 20 ns with either rule). The bench now uses gear with a
+  50 ns maximum step, a tenth of the loops' 0.5 us start-up ringing; 0.1 us
+  put the time 50 ns late at tt.
 
 Tightening reltol from 1e-4 to 1e-5 moved no figure by a meaningful part of
 its limit, so it stays at 1e-4: function's slope by 0.007 % at tt and not at
-all at ss_cold, quadrature.rel_pct by 0.005 and 0.00002 points (limit 5), and
-startup.settle_us at ss_cold by 12 ns (gear, 50 ns step); the quadrature bench
-took 16 to 39 % longer. The io that reltol was suspected of skewing has the
-same mean over 50 to 60 us in every run to six digits; the step-to-step
-alternation above is what moves a single sample of a current through an
-ammeter.
+all at ss_cold, quadrature.rel_pct by 0.005 and 0.00002 points (limit 5),
+and startup.settle_us at ss_cold by 12 ns; the quadrature bench took 16 to
+39 % longer. The io that reltol was suspected of skewing has the same mean
+over 50 to 60 us in every run to six digits; the step-to-step alternation
+above is what moves a single sample of a current through an ammeter.
 
-The row holds at ss_cold by about 30 ns, so a change in numerics of that size
+The row holds at ss_cold by about 40 ns, so a change in numerics of that size
 decides it: the start-up needs margin of its own. Each transient still begins
 with an operating point by dynamic gmin stepping (about 650 iterations, 10 to
 13 s), now about a third of the ratio bench.
