@@ -350,6 +350,15 @@ corner (ratio 838 s, quadrature 673 s, speed_step 395 s).
   50 ns maximum step, a tenth of the loops' 0.5 us start-up ringing; 0.1 us
   put the time 50 ns late at tt.
 
+At ss_hot the start-up took 969 s with the trapezoidal rule (50,326 Newton
+iterations for 4,118 points, 431 rejected, most of them during the supply
+ramp, where the steps fell to about 1 ns); with gear it takes 174 s (8,759
+iterations, 166 rejected). Gear with trtol=1 followed the ringing 15 to 20 ns
+closer at tt and ff_cold but took 1,415 s at ss_hot, so trtol stays at its
+default. startup.settle_us before and after: tt 13.34 and 13.38 us, ss_cold
+20.49 and 19.96 us, ss_hot 13.73 and 13.70 us, ff_cold 14.10 and 14.16 us,
+ff_hot 11.66 and 11.68 us.
+
 Tightening reltol from 1e-4 to 1e-5 moved no figure by a meaningful part of
 its limit, so it stays at 1e-4: function's slope by 0.007 % at tt and not at
 all at ss_cold, quadrature.rel_pct by 0.005 and 0.00002 points (limit 5),
