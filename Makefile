@@ -13,7 +13,7 @@ deps:
 	python3 -m pip install -q numpy scipy matplotlib
 
 # the whole circuit at tt in fast and slow speed, with its plot
-main: deps build
+main: deps build layout
 	signoff sim $(CONFIG) ratio --corner tt
 	python3 measure/plot_vout.py $(RATIO_RUN) doc/vout_tt.png
 
