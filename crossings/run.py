@@ -5,7 +5,7 @@
 
 The crossings are the corners of crossings/crossings.toml other than tt.
 Each bench runs through `signoff sim` at each crossing in its own folder under
-build/crossings/, six at a time; the figures it prints are judged here
+build/crossings/, four at a time; the figures it prints are judged here
 against the limits typed in LIMITS, which are the rows of
 signoff/correlator.limits.toml and signoff/correlator.toml for those figures.
 A bench that prints no figure line, or a figure that is missing, is written
@@ -79,7 +79,7 @@ def judge(vals, lim):
 
 def main():
     jobs = [(b, c) for b in BENCHES for c, _ in CROSSINGS]
-    with ThreadPoolExecutor(6) as ex:
+    with ThreadPoolExecutor(4) as ex:
         res = {(b, c): (f, rc) for b, c, f, rc in ex.map(lambda j: run(*j), jobs)}
     rows, bad = [], 0
     for block, bench, fig, lim in LIMITS:
