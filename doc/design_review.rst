@@ -136,8 +136,11 @@ finding is kept here with the row or test that covers it.
      - serious
      - Generated nodesets (bench/gen_nodeset.py) for the DC grids, for the
        schematic and the extracted core's names; every grid point now
-       converges by Newton (doc/failures.md, DC grids). The transient
-       benches' time on the extracted core: see doc/failures.md.
+       converges by Newton at tt (doc/failures.md, DC grids); the tone
+       benches' maximum step 0.5 us, start-up with gear: the seven transient
+       benches 4 to 5 times faster. Still open: on the extracted core the
+       offset samples and the ff_cold grid fall back to gmin stepping, and
+       the clean-clone run took longer than 30 minutes (README, CI).
      - the clean-clone run's time (README)
    * - B5
      - The flat extracted core hides the devices and inner nets that the
@@ -182,6 +185,10 @@ finding is kept here with the row or test that covers it.
        the operating point, because reltol acts on the 40 uA currents whose
        difference is io.
      - minor
-     - Checked on the function and quadrature benches (doc/failures.md,
-       transient benches).
-     - function, quadrature
+     - Checked: reltol 1e-5 against 1e-4 moved the function slope by
+       0.007 %, quadrature.rel_pct by 0.005 points and startup.settle_us by
+       12 ns; the mean of io is the same to six digits. What moved a single
+       sample was the trapezoidal rule's step-to-step alternation in the
+       ammeter current; the start-up bench now integrates with gear
+       (doc/failures.md, whole-circuit transients).
+     - function, quadrature, startup at every corner

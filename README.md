@@ -41,73 +41,71 @@ vcm ──┼─┼─┬─► pcc_summer ── vs ───► M5,M6 (gate va
 
 ## Results
 
-Every figure below comes from the schematic: the six leaf netlists with
-junction areas and estimated wire loads, simulated by `signoff run` at the
-five corners of the specification (tt; ss at 1.62 V and -40 and 105 C; ff at
-1.98 V and -40 and 105 C) and, for the offset rows, 30 mismatch samples at tt.
-The run that made them is named in the heading of the table, which predates
-the drawn core and the removal of the core's wire estimates. The model is not
-built, so no figure comes from it.
+Three kinds of figure appear below, each named with the run that made it:
+from the **extracted core** (pcc_core drawn by layout/pcc_core.tcl, extracted
+by signoff, with the bias, ratio and integrator blocks as schematics), from
+the **schematic** (the six leaf netlists with junction areas; the core's
+netlists no longer carry wire estimates), and none yet from the model, which
+is not built. Corners: tt; ss at 1.62 V and -40 and 105 C; ff at 1.98 V and
+-40 and 105 C; mismatch: 30 samples at tt.
 
-The core (summer, multiplier and output mirror) is drawn by
-layout/pcc_core.tcl from the kit's generators (doc/pcc_core.png, 580 by
-521 um) and signed off alone by signoff/pcc_core.toml: zero DRC errors in the
-KLayout deck and in Magic, an LVS match, and the bandwidth row on the
-extracted core with the bias, ratio and integrator blocks as schematics.
+The core is 580 by 521 um (doc/pcc_core.png): M1 to M7 common centroid with
+dummies in their isolated p-well, the summer's pairs common centroid in their
+own p-wells with interdigitated leg resistors, the output mirror's slow pair
+common centroid with dummies. signoff/pcc_core.toml: zero DRC errors in the
+KLayout deck and in Magic, LVS match (signoff run --only drc,lvs of this
+commit's layout).
+
+![layout of the core](doc/pcc_core.png)
+
+### Bandwidth, extracted core
+
+Run: the clean-clone CI run of commit 855ed4c (signoff run of
+signoff/correlator.toml, bandwidth bench, whole circuit with the extracted
+core). "none" means no -3 dB point up to the sweep's end.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f3db, vb = +0.15 V (MHz, at least 2) | 22.9 | 4.36 | 23.5 | 21.9 | 23.5 |
-| Peak to 2 MHz, vb = +0.15 V (dB) | 0.48 | 0 | 0.92 | 0.13 | 1.31 |
-| f3db, vb = -0.15 V (MHz) | 36.4 | 32.1 | 42.0 | 34.6 | 47.2 |
-| Peak to 2 MHz, vb = -0.15 V (dB) | 0 | 0.52 | 0.36 | 0 | 0 |
+| f3db, vb = +0.15 V (MHz, at least 2) | 19.5 | 4.84 | 23.8 | 18.0 | 19.9 |
+| Peak to 2 MHz, vb = +0.15 V (dB, at most 3) | 0 | 0 | 0 | 0 | 0 |
+| f3db, vb = -0.15 V (MHz, at least 2) | 27.3 | 24.8 | 57.4 | 23.9 | 63.5 |
+| Peak to 2 MHz, vb = -0.15 V (dB, at most 3) | 0.10 | 0.81 | 0.69 | 0.00 | 0.01 |
 
-signoff/correlator.toml still simulates the three cells as schematics.
+### Linearity, extracted core
 
-Run: signoff run of signoff/correlator.toml through .ci/run on a clean clone, 2026-12-25, schematic netlists. Worst value over the corners (and over the samples, for the offset rows).
+Run: the same CI run; worst deviation from the best-fit 2K Va Vb over the
+13 x 13 grid, row at most 3 % FS.
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Linearity error, worst deviation from best-fit 2K*Va*Vb, 13x13 grid over +-0.15 V | at most 3 | 2.764 | % FS | ff_hot | met on the schematic |
-| -3 dB bandwidth Va to Io into the input mirror, Vb = 0.15 V | at least 2 | 0.17173 | MHz | ff_hot | missed on the schematic |
-| Output offset, both inputs at common mode, 3 sigma of mismatch | at least -10, at most 10 | -8.891 | % FS | tt, 3sigma of 30 samples | met on the schematic |
-| Output offset, Va = +0.15 V, Vb at common mode, 3 sigma of mismatch | at least -10, at most 10 | -10.012 | % FS | tt, 3sigma of 30 samples | missed on the schematic |
-| Output offset, Va = -0.15 V, Vb at common mode, 3 sigma of mismatch | at least -10, at most 10 | -7.9451 | % FS | tt, 3sigma of 30 samples | met on the schematic |
-| Output offset, Vb = +0.15 V, Va at common mode, 3 sigma of mismatch | at least -10, at most 10 | -11.884 | % FS | tt, 3sigma of 30 samples | missed on the schematic |
-| Output offset, Vb = -0.15 V, Va at common mode, 3 sigma of mismatch | at least -10, at most 10 | -7.3433 | % FS | tt, 3sigma of 30 samples | met on the schematic |
-| Fast speed, Va 0.1 V pk, pilot 0.15 V pk: quadrature slope less Va-at-common-mode slope, share of in-phase slope | at least -5, at most 5 | 0.32588 | % | ss_hot | met on the schematic |
-| Fast-to-slow integrator slope ratio, in-phase, each less its Va-at-common-mode slope | at least 7.6, at most 8.4 | 7.9999 |  | ss_cold | met on the schematic |
-| Integrator OTA phase margin with its feedback and load | at least 55 | 67.787 | deg | ff_hot | met on the schematic |
-| Supply current, whole circuit, taken from a transient | at most 400 | 341.93 | uA | tt | met on the schematic |
-| Whole circuit, fast speed, Va 0.1 V pk in phase with pilot 0.15 V pk: integrator slope, typical corner | at least 1, at most 4 | 1.7921 | V/ms | tt | met on the schematic |
-| Whole circuit, fast speed, Va 0.1 V pk in phase with pilot 0.15 V pk: integrator slope | at least 1, at most 4 | 1.0457 | V/ms | ss_hot | met on the schematic |
-| Fast speed, full in-phase input (0.15 V pk both): least margin of vout to 0.2 V and vdd - 0.2 V over four pilot periods | at least 0 | 0.20421 | V | ss_cold | met on the schematic |
-| Summing amplifier phase margin in its unity feedback with its load | at least 55 | 64.673 | deg | ff_hot | met on the schematic |
-| Positive-feedback mirror loop gain, worst over zero input and the grid's corners | at most 1 | 0.81864 | V/V | ss_cold | met on the schematic |
-| Supply ramp 0 to vdd in 10 us: time to settle Vx and Io within 1 % of final | at most 20 | 13.928 | us | ss_hot | met on the schematic |
-| Model in-phase slope against the transistors', fast speed | at least -10, at most 10 |  | % |  | not measured |
-| THD, Va 0.1 V pk, Vb 0.15 V DC, from the model | at most 1 |  | % |  | not measured (stretch) |
-| Output current noise density at 30 kHz, estimate from .noise | no limit | 5.1293 | pA/rtHz | tt | measured on the schematic (stretch) |
-| Self-checking bench around the logic's model: failed checks | at most 0 |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  | not measured |
-| Stock OpenROAD flow, routed: DRC violations | at most 0 |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  | not measured |
-| Least vds - vdsat of the signal-path devices over the 13 x 13 grid | at least 50 | 35.87 | mV | ff_hot | missed on the schematic |
-| Summer output error, worst of abs(vs - (va + vb - vcm)) over the 13 x 13 grid | at most 0.25 | 0.24329 | mV | ss_cold | met on the schematic |
-| vout step when speed toggles either way with va at common mode | at most 2 | 0.30307 | mV | ff_cold | met on the schematic |
-| Phase margin of each regulating loop, zero input and the grid's corners | at least 55 | 70.097 | deg | ff_cold | met on the schematic |
-| Integrator reset from either vout limit in 0.64 us of hold (32 clk at 50 MHz): vout left from vref | at most 2 | 0.2016 | mV | ff_cold | met on the schematic |
-| Swing on fast cold silicon at the lowest supply, full in-phase input | at least 0 | 0.032353 | V | ff_cold vdd=1.62 | met on the schematic |
-| Slow speed: net integrator current x256 referred to full scale, zero input, 3 sigma of mismatch | at least -10, at most 10 | 10.796 | % FS | tt, 3sigma of 30 samples | missed on the schematic |
-| Slow speed: net integrator current x256 referred to full scale, a pos input, 3 sigma of mismatch | at least -10, at most 10 | 11.897 | % FS | tt, 3sigma of 30 samples | missed on the schematic |
-| Slow speed: net integrator current x256 referred to full scale, a neg input, 3 sigma of mismatch | at least -10, at most 10 | 9.8813 | % FS | tt, 3sigma of 30 samples | met on the schematic |
-| Slow speed: net integrator current x256 referred to full scale, b pos input, 3 sigma of mismatch | at least -10, at most 10 | 13.33 | % FS | tt, 3sigma of 30 samples | missed on the schematic |
-| Slow speed: net integrator current x256 referred to full scale, b neg input, 3 sigma of mismatch | at least -10, at most 10 | 9.5529 | % FS | tt, 3sigma of 30 samples | met on the schematic |
+| error (% FS) | 1.275 | 1.063 | 2.421 | LINFFCOLD | 1.948 |
 
-The noise row is an estimate from .noise and has no limit. Rows listed in
-`signoff/pending` are open; their reasons and figures are
-there and in doc/failures.md.
+### Offset, extracted core
+
+Run: `signoff sim signoff/correlator.toml offset --corner tt --samples 30` on
+the netlists and layout of commit 855ed4c. |mean| + 3 sigma, rows within
++-10 % FS. The 300-sample run is not done (signoff/pending, doc/failures.md).
+
+| Input | zero | a_pos | a_neg | b_pos | b_neg |
+|---|---|---|---|---|---|
+| fast speed (% FS) | 7.71 | 8.20 | 7.47 | 8.90 | 7.12 |
+| slow speed (% FS) | 9.07 | 9.43 | 8.94 | 9.48 | 8.97 |
+
+### Headroom, schematic
+
+Run: signoff sim of signoff/headroom.toml (schematic; the extracted core has
+no device names). Least vds - vdsat of the signal-path devices over the
+13 x 13 grid, row at least 50 mV.
+
+HEADROOMTABLE
+
+### Other rows
+
+OTHERROWS
+
+### CI
+
+CITEXT
 
 ## Set-up and use
 
