@@ -112,16 +112,18 @@ xt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=150 l=4 nf=30 ad=21.75 as=23.2 pd=15
 xl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xl2 vs dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-* compensation: 2.6 pF miller capacitor on o1 with an 8.4 kohm nulling
-* resistor, and on o2 a matching 2.6 pF made of two capacitors from va and
+* compensation: 3.5 pF miller capacitor on o1 with an 8.4 kohm nulling
+* resistor (3.5 and not 2.6 pF: the drawn folds carry about 0.4 pF each,
+* which took the margin to 50 deg at ff_hot), and on o2 a matching 3.5 pF
+* made of two capacitors from va and
 * vb. o2 then integrates va + vb as well as the error, which puts a zero at
 * twice the closed-loop pole and halves the lag of vs behind its inputs;
 * the loop's bandwidth alone varies by 2 over the corners
-xcc nz vs sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcc nz vs sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz o1 nz vss sky130_fd_pr__res_high_po w=0.35 l=9
 xro o2 ff vss sky130_fd_pr__res_high_po w=0.35 l=9
-xcfa va ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xcfb vb ff sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcfa va ff sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xcfb vb ff sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 
 * start-up: a top starved by the slow pb diode leaves the fold nodes near

@@ -810,7 +810,7 @@ proc pcc_summer {} {
     channel c [expr {$ytrk - 0.6}] -1 $sd
     set y [expr {$ytrk + 1.8}]
     set x 3.0; set top 0
-    foreach {inst s top_net bot_net} {XCFA 25.5 va ff XCFB 25.5 vb ff XCC 36 nz vs XCSA 16 sa1 sa2 XCSB 16 sb1 sb2} {
+    foreach {inst s top_net bot_net} {XCFA 29.7 va ff XCFB 29.7 vb ff XCC 42 nz vs XCSA 16 sa1 sa2 XCSB 16 sb1 sb2} {
         set top [expr {max($top, [mim $inst $s $s $x $y $top_net $bot_net c -1 c -1])}]
         set x [expr {$x + $s + 5.0}]
     }

@@ -20,7 +20,7 @@ p-well that is forward-biased 0.2 V above their common source.
  vb ──┼─┬─────────────────────────► M3,M4 (gate vb)        pcc_outmirror
 vcm ──┼─┼─┬─► pcc_summer ── vs ───► M5,M6 (gate va+vb)    two paths: slow
       │ │ │   (folded-cascode       M7    (gate vcm)       lvt pair (DC copy)
-      └─┴─┘    DDA, x1, 5-11 MHz)                          + fast nmos pair
+      └─┴─┘    DDA, x1, ~5 MHz)                            + fast nmos pair
                                    pcc_mult: sources at X   (18-34 MHz loop),
                  ib ─────────────► M8 sets X; M9-M12 return  holds d24 = vcm
                                    d24 ──────────────────► copied to d67

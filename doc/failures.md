@@ -526,3 +526,17 @@ samples: in most mismatch samples the DC sweep falls back to gmin stepping
 at every point (about 5 CPU minutes a sample under load), so 300 samples
 needed far longer than could be given to it. It stays open in
 signoff/pending.
+
+## Summer phase margin on the extracted core
+
+On the extracted core the summer's loop had 54.5 deg at ff_cold and 50.5 deg
+at ff_hot against 55 (clean-clone run of commit 855ed4c): the drawn fold
+nodes f1 and f2 carry 412 and 428 fF of wiring and junction where the
+schematic had 20 fF estimates, which brings their pole towards the
+crossover. The Miller capacitor is now 3.5 pF (42 x 42 um) and the two
+feed-forward capacitors 29.7 x 29.7 um each, so the feed-forward still
+matches it. On the extracted core: 72.0 deg at ff_cold and 67.4 deg at ff_hot
+(crossover 4.5 to 7.9 MHz), and the bandwidth at ss_cold went from 4.84 to
+2.92 MHz (vb = -0.15 V: 25.2 MHz, peak 1.5 dB). DRC and LVS pass on the
+redrawn core. The other corners were not rerun after this change; the next
+whole run covers them.
