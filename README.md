@@ -62,7 +62,10 @@ commit's layout).
 
 Run: the clean-clone CI run of commit 855ed4c (signoff run of
 signoff/correlator.toml, bandwidth bench, whole circuit with the extracted
-core). "none" means no -3 dB point up to the sweep's end.
+core). After this run the summer's compensation grew (3.5 pF, doc/failures.md): at
+ss_cold f3db is then 2.92 MHz and 25.2 MHz at vb = -0.15 V, peaks 0 and
+1.5 dB (signoff sim bandwidth, ss_cold, commit ddbb0a8); the other corners
+were not rerun.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -78,7 +81,11 @@ Run: the same CI run; worst deviation from the best-fit 2K Va Vb over the
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| error (% FS) | 1.275 | 1.063 | 2.421 | LINFFCOLD | 1.948 |
+| error (% FS) | 1.275 | 1.063 | 2.421 | not finished | 1.948 |
+
+At ff_cold the grid falls back to gmin stepping at most points on the
+extracted core and had not finished after more than an hour (doc/failures.md,
+DC grids).
 
 ### Offset, extracted core
 
@@ -97,15 +104,51 @@ Run: signoff sim of signoff/headroom.toml (schematic; the extracted core has
 no device names). Least vds - vdsat of the signal-path devices over the
 13 x 13 grid, row at least 50 mV.
 
-HEADROOMTABLE
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| least margin (mV) | 115.2 | 62.4 | 67.1 | not finished | 78.3 |
+| where | multiplier bias | summer | multiplier bias | | multiplier bias |
+
+Runs of commit 855ed4c's netlists (the summer's larger capacitors after it do
+not change a DC margin). At ff_cold the grid falls back to gmin stepping on
+the schematic too, and the run had not finished when this was written.
 
 ### Other rows
 
-OTHERROWS
+Run: the clean-clone CI run of commit 855ed4c (extracted core), as far as it
+had come when this was written; "running" and "not run" are benches it had
+not finished or reached. The summer's phase margin at ff_cold and ff_hot
+missed its row in that run (54.5 and 50.5 deg); with the larger compensation
+of commit ddbb0a8 it is 72.0 and 67.4 deg (signoff sim summer_pm, extracted
+core).
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Integrator slope, fast speed, in phase (V/ms, 1 to 4) | 1.809 | 2.336 | 1.049 | 3.228 | 1.446 |
+| Quadrature slope share of in-phase (%, within +-5) | 0.1888 | 0.2305 | 0.3193 | 0.1389 | 0.2373 |
+| Fast-to-slow slope ratio (7.6 to 8.4) | 8 | 8 | 8 | 8 | 8 |
+| Swing margin, full in-phase input (V, at least 0) | 0.491 | 0.2055 | 0.4626 | 0.3906 | 0.5397 |
+| Integrator OTA phase margin (deg, at least 55) | 78.54 | 91.68 | 84.35 | 72.92 | 67.79 |
+| Summer phase margin, worst case (deg, at least 55) | 64.95 | 74.33 | 73.34 | 54.53 | 50.47 |
+| Regulating loops phase margin, worst (deg, at least 55) | not run | not run | not run | not run | not run |
+| Ia loop gain, worst (at most 1) | 0.8131 | 0.8266 | 0.7779 | 0.8355 | 0.766 |
+| Start-up settling (us, at most 20) | 13.38 | 19.96 | 13.7 | 14.16 | 11.68 |
+| vout step on a speed change (mV, at most 2) | running | running | running | not run | not run |
+| Reset residual (mV, at most 2) | not run | not run | not run | not run | not run |
+| Summer DC error (mV, at most 0.25) | running | running | running | running | running |
+| Output current noise at 30 kHz (pA/rtHz, printed) | 5.359 | 5.299 | 5.209 | 5.559 | 5.445 |
+| Supply current (uA, at most 400; tt only) | 366.8 | not run | not run | not run | not run |
+
 
 ### CI
 
-CITEXT
+The clean-clone run of commit 855ed4c (`HOME= .ci/run` in a fresh clone,
+8 cores, started 11:40) had not finished after more than an hour: on the
+extracted core the offset bench's mismatch samples and the linearity and
+headroom grids at ff_cold fall back to gmin stepping point after point
+(doc/failures.md). The 30-minute budget of the whole run is not met, and that
+run's verdict is not known here. Only the last line of `signoff run`,
+SIGNOFF PASS, is a sign-off; none is claimed by this README.
 
 ## Set-up and use
 
