@@ -155,7 +155,8 @@ SIGNOFF PASS, is a sign-off; none is claimed by this README.
 Two commands do all set-up on a fresh machine with the tools listed below:
 
     make main    # the whole circuit at tt, fast and slow speed; writes doc/vout_tt.png
-    make test    # regenerates and compares generated netlists, signoff run, then the unit tests
+    make test    # regenerates and compares generated netlists, draws the core, signoff run of the
+                 # three configurations (correlator, pcc_core, headroom), then the unit tests
 
 `.ci/run` installs what the tests import (numpy, scipy, matplotlib by pip)
 and calls `make test`.
@@ -166,8 +167,10 @@ vout in fast and slow speed at tt, from the ratio bench of the run above
 (schematic); `make main` redraws it.
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`). It runs every bench of `signoff/correlator.toml` at the five
-corners and the mismatch samples, and judges each figure against the
+(`signoff help`). It runs every bench of `signoff/correlator.toml` (with the
+extracted core), `signoff/pcc_core.toml` (DRC, LVS, the core's bandwidth row)
+and `signoff/headroom.toml` (headroom on the schematic) at the five corners
+and the mismatch samples, and judges each figure against the
 specification's limits in `signoff/correlator.limits.toml`. Only its last
 line, SIGNOFF PASS, is signed off. What is not met or not built yet is listed
 in `signoff/pending`, which `make test` prints.
@@ -202,3 +205,8 @@ numpy, scipy and matplotlib, and GNU make.
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/design_review.rst | review findings and the rows that cover them |
 | doc/failures.md | design failures met so far, with causes and fixes |
+| layout/pcc_core.tcl | the Magic script that draws the core (make layout; GDS never committed) |
+| signoff/pcc_core.toml, signoff/headroom.toml | the drawn core's configuration, and headroom on the schematic |
+| bench/gen_nodeset.py, bench/nodeset/ | the DC grids' starting guesses (generated) |
+| crossings/ | the crossings' configuration and runner (make crossings, outside CI; doc/crossings.md) |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
