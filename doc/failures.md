@@ -540,3 +540,12 @@ matches it. On the extracted core: 72.0 deg at ff_cold and 67.4 deg at ff_hot
 2.92 MHz (vb = -0.15 V: 25.2 MHz, peak 1.5 dB). DRC and LVS pass on the
 redrawn core. The other corners were not rerun after this change; the next
 whole run covers them.
+
+## Start-up at ss_cold after the summer's larger compensation
+
+With the summer's Miller and feed-forward capacitors at 3.5 pF the start-up
+bench reads 20.04 us at ss_cold on the extracted core, against 20 us (19.96 us
+before the change). The row stands in signoff/pending with its figure; the
+start-up needs margin of its own, most likely in the summer's top bias,
+which charges the tops' gate capacitance at the end of the supply ramp, and
+in the output mirror's weak start-up device.
