@@ -2,6 +2,7 @@
 """Run each block's shortest bench at the crossings and write doc/crossings.md.
 
     python3 crossings/run.py          (make crossings; outside CI, run once)
+    python3 crossings/run.py --table-only   (the table from the folders already run)
 
 The crossings are the corners of crossings/crossings.toml other than tt.
 Each bench runs through `signoff sim` at each crossing in its own folder under
@@ -64,10 +65,27 @@ def run(bench, corner):
     return bench, corner, figs, r.returncode
 
 
+def read_back(bench, corner):
+    """the figures a finished run left in its folder (for --table-only)"""
+    folder = "build/crossings/%s_%s/spec/%s/%s" % (bench, corner, bench, corner)
+    figs = {}
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            for line in open(path, errors="replace"):
+                m = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
+                if m:
+                    try:
+                        figs.setdefault(m.group(1), []).append(float(m.group(2)))
+                    except ValueError:
+                        pass
+    return bench, corner, figs, 0
+
+
 def judge(vals, lim):
     lo, hi = lim
     if vals is None:
-        return None, "FAIL (no figure)"
+        return None, "no figure (not finished or failed)"
     if lo is not None:
         v = min(vals)
         return v, ("met" if v >= lo else "MISSED")
@@ -79,14 +97,18 @@ def judge(vals, lim):
 
 def main():
     jobs = [(b, c) for b in BENCHES for c, _ in CROSSINGS]
-    with ThreadPoolExecutor(4) as ex:
-        res = {(b, c): (f, rc) for b, c, f, rc in ex.map(lambda j: run(*j), jobs)}
+    if "--table-only" in sys.argv[1:]:
+        # the table from the runs that have finished; a missing figure is a failure
+        res = {(b, c): (f, rc) for b, c, f, rc in (read_back(*j) for j in jobs)}
+    else:
+        with ThreadPoolExecutor(4) as ex:
+            res = {(b, c): (f, rc) for b, c, f, rc in ex.map(lambda j: run(*j), jobs)}
     rows, bad = [], 0
     for block, bench, fig, lim in LIMITS:
         for c, _ in CROSSINGS:
             figs, rc = res[(bench, c)]
             v, st = judge(figs.get(fig), lim)
-            bad += st.startswith(("FAIL", "MISSED"))
+            bad += st.startswith(("no figure", "MISSED"))
             limtxt = " and ".join(x for x in [("at least %g" % lim[0]) if lim[0] is not None else "",
                                              ("at most %g" % lim[1]) if lim[1] is not None else ""] if x) or "no row here"
             rows.append("| %s | %s | %s | %s.%s | %s | %s | %s |" % (
@@ -97,6 +119,9 @@ def main():
                 "that the five sign-off corners leave out, run once outside CI by `make crossings` "
                 "(signoff sim of crossings/crossings.toml, schematic netlists of all six blocks, no "
                 "mismatch). Where a figure prints as a range over a bench's cases, the worst end is shown.\n\n")
+        if "--table-only" in sys.argv[1:]:
+            f.write("This table was written from the runs that had finished (--table-only); "
+                    "a row without a figure did not finish or failed, and is open.\n\n")
         for c, what in CROSSINGS:
             f.write("- %s: %s\n" % (c, what))
         f.write("\n| Block | Bench | Crossing | Figure | Value | Limit | Status |\n|---|---|---|---|---|---|---|\n")
