@@ -53,8 +53,8 @@ The core is 580 by 527 um (doc/pcc_core.png, drawn before the summer's capacitor
 dummies in their isolated p-well, the summer's pairs common centroid in their
 own p-wells with interdigitated leg resistors, the output mirror's slow pair
 common centroid with dummies. signoff/pcc_core.toml: zero DRC errors in the
-KLayout deck and in Magic, LVS match (signoff run --only drc,lvs of this
-commit's layout).
+KLayout deck and in Magic, LVS match (signoff run of signoff/pcc_core.toml on
+the layout of commit ddbb0a8).
 
 ![layout of the core](doc/pcc_core.png)
 
@@ -64,8 +64,9 @@ Run: the clean-clone CI run of commit 855ed4c (signoff run of
 signoff/correlator.toml, bandwidth bench, whole circuit with the extracted
 core). After this run the summer's compensation grew (3.5 pF, doc/failures.md): at
 ss_cold f3db is then 2.92 MHz and 25.2 MHz at vb = -0.15 V, peaks 0 and
-1.5 dB (signoff sim bandwidth, ss_cold, commit ddbb0a8); the other corners
-were not rerun.
+1.5 dB (signoff sim bandwidth, ss_cold, commit ddbb0a8); at the other
+corners the whole circuit was not rerun after it (the core's own bandwidth
+row was: Drawn core alone, below).
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
