@@ -131,11 +131,11 @@ core).
 | Swing margin, full in-phase input (V, at least 0) | 0.491 | 0.2055 | 0.4626 | 0.3906 | 0.5397 |
 | Integrator OTA phase margin (deg, at least 55) | 78.54 | 91.68 | 84.35 | 72.92 | 67.79 |
 | Summer phase margin, worst case (deg, at least 55) | 64.95 | 74.33 | 73.34 | 54.53 | 50.47 |
-| Regulating loops phase margin, worst (deg, at least 55) | not run | not run | not run | not run | not run |
+| Regulating loops phase margin, worst (deg, at least 55) | 68.64 | 71.52 | 69.5 | 68.03 | 63.14 |
 | Ia loop gain, worst (at most 1) | 0.8131 | 0.8266 | 0.7779 | 0.8355 | 0.766 |
 | Start-up settling (us, at most 20) | 13.38 | 19.96 | 13.7 | 14.16 | 11.68 |
-| vout step on a speed change (mV, at most 2) | running | running | running | not run | not run |
-| Reset residual (mV, at most 2) | not run | not run | not run | not run | not run |
+| vout step on a speed change (mV, at most 2) | 0.1939 | 0.0595 | 0.09173 | 0.2898 | 0.2978 |
+| Reset residual (mV, at most 2) | 0.1442 | 0.16 | 0.1382 | 0.2016 | 0.1512 |
 | Summer DC error (mV, at most 0.25) | running | running | running | running | running |
 | Output current noise at 30 kHz (pA/rtHz, printed) | 5.359 | 5.299 | 5.209 | 5.559 | 5.445 |
 | Supply current (uA, at most 400; tt only) | 366.8 | not run | not run | not run | not run |
