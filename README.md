@@ -121,7 +121,9 @@ had come when this was written; "running" and "not run" are benches it had
 not finished or reached. The summer's phase margin at ff_cold and ff_hot
 missed its row in that run (54.5 and 50.5 deg); with the larger compensation
 of commit ddbb0a8 it is 72.0 and 67.4 deg (signoff sim summer_pm, extracted
-core).
+core). The same change moved start-up at ss_cold from 19.96 to 20.04 us
+(signoff sim startup, extracted core), over its 20 us row; it stands in
+signoff/pending.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
