@@ -60,8 +60,12 @@ def run(bench, corner):
         if m:
             for item in m.group(1).split(", "):
                 k, _, v = item.partition("=")
-                # ranges print as lo..hi: the worst end is chosen per limit below
-                figs[k.strip()] = [float(x) for x in v.split("(")[0].split("..")]
+                # ranges print as lo..hi: the worst end is chosen per limit below;
+                # a line that is no figure (a time-out's message) leaves it missing
+                try:
+                    figs[k.strip()] = [float(x) for x in v.split("(")[0].split("..")]
+                except ValueError:
+                    pass
     return bench, corner, figs, r.returncode
 
 
