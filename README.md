@@ -150,8 +150,9 @@ at ss -40 C 1.98 V, ff 105 C 1.62 V, and the passives against the
 transistors, on the schematic. The run spanned the summer's compensation
 change (commit ddbb0a8): benches that started before it ran the 2.6 pF
 summer. The output mirror's fast loop has 54.7 deg at ff, -40 C, 1.98 V with
-high resistors (row 55); it stands in signoff/pending. Rows without a figure
-had not finished when the table was written.
+high resistors (row 55); it stands in signoff/pending. The headroom bench did not finish at
+three crossings (its DC grid falls back to gmin stepping there); every other
+bench ran at all four crossings and met its row except that loop.
 
 ### Drawn core alone
 

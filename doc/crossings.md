@@ -12,10 +12,10 @@ This table was written from the runs that had finished (--table-only); a row wit
 
 | Block | Bench | Crossing | Figure | Value | Limit | Status |
 |---|---|---|---|---|---|---|
-| summer | summer_pm | ss_cold_hv | summer_pm.pm_deg |  | at least 55 | no figure (not finished or failed) |
-| summer | summer_pm | ff_hot_lv | summer_pm.pm_deg |  | at least 55 | no figure (not finished or failed) |
-| summer | summer_pm | ss_hot_rclow | summer_pm.pm_deg |  | at least 55 | no figure (not finished or failed) |
-| summer | summer_pm | ff_cold_rchigh | summer_pm.pm_deg |  | at least 55 | no figure (not finished or failed) |
+| summer | summer_pm | ss_cold_hv | summer_pm.pm_deg | 106 | at least 55 | met |
+| summer | summer_pm | ff_hot_lv | summer_pm.pm_deg | 78.31 | at least 55 | met |
+| summer | summer_pm | ss_hot_rclow | summer_pm.pm_deg | 74.84 | at least 55 | met |
+| summer | summer_pm | ff_cold_rchigh | summer_pm.pm_deg | 88.5 | at least 55 | met |
 | multiplier | ia_loop | ss_cold_hv | ia_loop.gain | 0.8283 | at most 1 | met |
 | multiplier | ia_loop | ff_hot_lv | ia_loop.gain | 0.7882 | at most 1 | met |
 | multiplier | ia_loop | ss_hot_rclow | ia_loop.gain | 0.7737 | at most 1 | met |
@@ -84,11 +84,11 @@ This table was written from the runs that had finished (--table-only); a row wit
 | integrator | headroom | ff_hot_lv | headroom.integ_margin_mv |  | at least 50 | no figure (not finished or failed) |
 | integrator | headroom | ss_hot_rclow | headroom.integ_margin_mv | 174.3 | at least 50 | met |
 | integrator | headroom | ff_cold_rchigh | headroom.integ_margin_mv |  | at least 50 | no figure (not finished or failed) |
-| ratio | speed_step | ss_cold_hv | speed_step.step_mv |  | at most 2 | no figure (not finished or failed) |
-| ratio | speed_step | ff_hot_lv | speed_step.step_mv |  | at most 2 | no figure (not finished or failed) |
-| ratio | speed_step | ss_hot_rclow | speed_step.step_mv |  | at most 2 | no figure (not finished or failed) |
-| ratio | speed_step | ff_cold_rchigh | speed_step.step_mv |  | at most 2 | no figure (not finished or failed) |
-| whole circuit | supply | ss_cold_hv | supply.idd_ua |  | no row here | no figure (not finished or failed) |
-| whole circuit | supply | ff_hot_lv | supply.idd_ua |  | no row here | no figure (not finished or failed) |
-| whole circuit | supply | ss_hot_rclow | supply.idd_ua |  | no row here | no figure (not finished or failed) |
-| whole circuit | supply | ff_cold_rchigh | supply.idd_ua |  | no row here | no figure (not finished or failed) |
+| ratio | speed_step | ss_cold_hv | speed_step.step_mv | 0.2079 | at most 2 | met |
+| ratio | speed_step | ff_hot_lv | speed_step.step_mv | 0.1972 | at most 2 | met |
+| ratio | speed_step | ss_hot_rclow | speed_step.step_mv | 0.1161 | at most 2 | met |
+| ratio | speed_step | ff_cold_rchigh | speed_step.step_mv | 0.2479 | at most 2 | met |
+| whole circuit | supply | ss_cold_hv | supply.idd_ua | 362.6 | no row here | printed |
+| whole circuit | supply | ff_hot_lv | supply.idd_ua | 373.3 | no row here | printed |
+| whole circuit | supply | ss_hot_rclow | supply.idd_ua | 353.6 | no row here | printed |
+| whole circuit | supply | ff_cold_rchigh | supply.idd_ua | 382.8 | no row here | printed |
