@@ -165,11 +165,13 @@ caught by LVS. Area 305,650 um2.
 ### CI
 
 The clean-clone run of commit 855ed4c (`HOME= .ci/run` in a fresh clone,
-8 cores, started 11:40) had not finished after more than an hour: on the
+8 cores, started 11:40) had not finished after 80 minutes, when it was
+stopped with summer_dc at ff_cold still running: on the
 extracted core the offset bench's mismatch samples and the linearity and
 headroom grids at ff_cold fall back to gmin stepping point after point
-(doc/failures.md). The 30-minute budget of the whole run is not met, and that
-run's verdict is not known here. Only the last line of `signoff run`,
+(doc/failures.md). Other jobs (the crossings, single benches) shared the
+machine during it. The 30-minute budget of the whole run is not met, and
+that run's verdict is not known. Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off; none is claimed by this README.
 
 ## Set-up and use
