@@ -170,8 +170,9 @@ finding is kept here with the row or test that covers it.
      - The regulated input is kept; the bandwidth bench loads the core with
        the ratio block's own devices. A once-off run with 0.5 pF more at the
        ratio input on the extracted core gave f3db 3.10 MHz at ss_cold and
-       no roll-off to 2 MHz at ff_hot (doc/crossings.md).
-     - bandwidth rows; the once-off run in doc/crossings.md
+       no roll-off to 2 MHz at ff_hot (doc/failures.md, ratio input; before
+       the summer's compensation grew).
+     - bandwidth rows; the once-off run recorded in doc/failures.md
    * - V3
      - The fast pair is class A at 2.5 uA: a full-scale tone above about
        0.3 MHz would cut it off and slew d24.
