@@ -1057,7 +1057,7 @@ proc pcc_core {} {
 set out build/layout
 if {[info exists env(PCC_GDS_DIR)]} { set out $env(PCC_GDS_DIR) }
 file mkdir $out
-# one GDS for the whole core: a cell written a second time in one session
+# one GDS for the whole core: a cell written a second time in one Magic run
 # loses its generated resistor implant (RPM), so the leaves are not written
 # on their own
 foreach cell {pcc_outmirror pcc_summer pcc_mult pcc_core} {

@@ -235,7 +235,7 @@ layout/pcc_core.tcl.
 - The two isolated p-wells of the summer sat 3 um apart and the PMOS n-well
   3 um above the upper one; deep n-wells need 6.3 um between them and 4.5 um
   to any other n-well.
-- A cell that Magic writes to GDS a second time in one session loses its
+- A cell that Magic writes to GDS a second time in one Magic run loses its
   generated resistor implant (RPM, 86/20), and every res_high_po then
   extracts as res_generic_po. The script now writes one GDS, pcc_core.gds,
   which holds the leaves as well.
