@@ -52,25 +52,14 @@ BENCHES = sorted({b for _, b, _, _ in LIMITS})
 
 def run(bench, corner):
     out = "build/crossings/%s_%s" % (bench, corner)
-    r = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
-                       capture_output=True, text=True)
-    figs = {}
-    for line in r.stdout.splitlines():
-        m = re.match(r"^%s %s: (.*)$" % (bench, corner), line)
-        if m:
-            for item in m.group(1).split(", "):
-                k, _, v = item.partition("=")
-                # ranges print as lo..hi: the worst end is chosen per limit below;
-                # a line that is no figure (a time-out's message) leaves it missing
-                try:
-                    figs[k.strip()] = [float(x) for x in v.split("(")[0].split("..")]
-                except ValueError:
-                    pass
-    return bench, corner, figs, r.returncode
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
+                   capture_output=True, text=True)
+    return read_back(bench, corner)
 
 
 def read_back(bench, corner):
-    """the figures a finished run left in its folder (for --table-only)"""
+    """the figures a run left in its folder, every value of each name (a bench
+    with several cases prints a name once a case); a time-out leaves none"""
     folder = "build/crossings/%s_%s/spec/%s/%s" % (bench, corner, bench, corner)
     figs = {}
     for name in ("run.log", "post.log"):
@@ -83,7 +72,7 @@ def read_back(bench, corner):
                         figs.setdefault(m.group(1), []).append(float(m.group(2)))
                     except ValueError:
                         pass
-    return bench, corner, figs, 0
+    return bench, corner, figs
 
 
 def judge(vals, lim):
@@ -103,15 +92,14 @@ def main():
     jobs = [(b, c) for b in BENCHES for c, _ in CROSSINGS]
     if "--table-only" in sys.argv[1:]:
         # the table from the runs that have finished; a missing figure is a failure
-        res = {(b, c): (f, rc) for b, c, f, rc in (read_back(*j) for j in jobs)}
+        res = {(b, c): f for b, c, f in (read_back(*j) for j in jobs)}
     else:
         with ThreadPoolExecutor(4) as ex:
-            res = {(b, c): (f, rc) for b, c, f, rc in ex.map(lambda j: run(*j), jobs)}
+            res = {(b, c): f for b, c, f in ex.map(lambda j: run(*j), jobs)}
     rows, bad = [], 0
     for block, bench, fig, lim in LIMITS:
         for c, _ in CROSSINGS:
-            figs, rc = res[(bench, c)]
-            v, st = judge(figs.get(fig), lim)
+            v, st = judge(res[(bench, c)].get(fig), lim)
             bad += st.startswith(("no figure", "MISSED"))
             limtxt = " and ".join(x for x in [("at least %g" % lim[0]) if lim[0] is not None else "",
                                              ("at most %g" % lim[1]) if lim[1] is not None else ""] if x) or "no row here"
