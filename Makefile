@@ -30,10 +30,22 @@ test: deps build layout signoff unit
 unit:
 	python3 -m unittest discover -s tests -v
 
-# every configuration, the drawn core's after its GDS is built
+# every configuration, the drawn core's after its GDS is built; the three run
+# side by side (the whole circuit's longest runs leave cores idle at the end)
+# and each one's report is printed whole, in order, once all have finished
 signoff: layout
 	cat signoff/pending
-	status=0; for config in $(CONFIG) $(CORE_CONFIG) $(HEADROOM_CONFIG); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	for config in $(CONFIG) $(CORE_CONFIG) $(HEADROOM_CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/$$name.signoff.log build/$$name.signoff.rc; \
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc ) & \
+	done; wait
+	status=0; for config in $(CONFIG) $(CORE_CONFIG) $(HEADROOM_CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
+	  test "$$(cat build/$$name.signoff.rc)" = 0 || status=1; \
+	done; exit $$status
 
 signoff-core: layout
 	signoff run $(CORE_CONFIG)

@@ -1,4 +1,5 @@
-linearity: 13 x 13 dc grid of io, core loaded by the ratio input
+linearity: 13 x 13 dc grid of io, core loaded by the ratio input, and the summer's
+* error vs - (va + vb - vcm) over the same grid (one grid serves both rows)
 .include cir/pcc_core.sp
 
 vdd vdd 0 {vdd}
@@ -31,11 +32,22 @@ cload vout 0 5p
 * starting guess: without it every grid point falls back to gmin stepping
 * (bench/gen_nodeset.py says why); the answer is the same within the tolerances
 .include bench/nodeset/linearity.inc
+* where Newton fails at a point (doc/failures.md, "DC grids: Newton near the
+* high-gain loops"), step gmin by 3 in place of 10: the same answer to 1e-9
+.option gminfactor=3
 
 .control
 set wr_singlescale
 set wr_vecnames
+save v(va) v(vb) v(vcm) v(vs) i(vio)
 dc vas 0.85 1.1501 0.025 vbs 0.85 1.1501 0.025
 wrdata linearity.txt v(va) v(vb) v(vcm) i(vio)
+* the summer: the pins, not the sources (the gates draw no current), so this is
+* the summer alone; index 84 is the grid's centre, va = vb = vcm
+let err = v(vs) - (v(va) + v(vb) - v(vcm))
+let worst = 1e3*vecmax(abs(err))
+let at_zero = 1e3*err[84]
+echo "summer_err_mv = $&worst"
+echo "summer_zero_err_mv = $&at_zero"
 .endc
 .end

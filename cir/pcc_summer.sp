@@ -133,4 +133,15 @@ xcfb vb ff sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 xsd su f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xss su ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsu pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail-gate kick: the tails' gates (25 pF each) charge from the replica
+* bias's ~3 uA and reach their level 4 us after the supply ramp at ss_cold,
+* which left the pairs starved and the outputs at the rail until 16 us.
+* While ga is low, gk sits at vdd and two followers lift ga and gb; once
+* ga passes the lvt inverter's trip (about 0.4 V), gk falls to vss and the
+* followers are off (vgs near -0.5 V): in operation they draw no current
+* and touch neither tail's bias. The inverter draws about 0.2 uA.
+xkn gk ga vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp gk ga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xka vdd gk ga vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkb vdd gk gb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pcc_summer

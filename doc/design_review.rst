@@ -138,9 +138,17 @@ finding is kept here with the row or test that covers it.
        schematic and the extracted core's names; every grid point now
        converges by Newton at tt (doc/failures.md, DC grids); the tone
        benches' maximum step 0.5 us, start-up with gear: the seven transient
-       benches 4 to 5 times faster. Still open: on the extracted core the
-       offset samples and the ff_cold grid fall back to gmin stepping, and
-       the clean-clone run took longer than 30 minutes (README, CI).
+       benches 4 to 5 times faster. The clean-clone run of 258fe7d took
+       7,142 s: the ff_cold grid and most offset samples still fall back to
+       gmin stepping. Cut-down decks place it in two loops, the ratio's
+       regulated input (about 110 dB around two nodes near 1e-9 S; five
+       transistors alone fall back at 16 of 17 points, level-1 models too)
+       and the integrator's reset loop through its MOS switch; no simulator
+       option cures it (doc/failures.md, DC grids: Newton near the high-gain
+       loops). summer_dc now reads the linearity grid (one grid a corner,
+       not two), gmin steps by 3, and the three configurations run side by
+       side. Still open: the run stays above 30 minutes; lowering the
+       regulator's DC gain is the circuit fix not yet made.
      - the clean-clone run's time (README)
    * - B5
      - The flat extracted core hides the devices and inner nets that the

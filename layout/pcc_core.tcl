@@ -743,13 +743,14 @@ proc pcc_summer {} {
 
     set x 0.0
     foreach net {vs vdd va vsf vb vcm vss ib f1 f2 ta tb sa1 sa2 sb1 sb2 o1 o2 pb pc pcr ga gb pr
-                 qa qb ra rb ra1 ra2 rb1 rb2 nbs gc cs cr tc vref t2 dl nz ff su} {
+                 qa qb ra rb ra1 ra2 rb1 rb2 nbs gc cs cr tc vref t2 dl nz ff su gk} {
         set x [expr {$x - 1.0}]; set xs($net) $x
     }
     set ytop 0.0
 
-    # small NMOS: replica biases, second stage, common-mode loop, sinks
-    set y [row_start m1 {vss ga gb qa qb o1 o2 nbs gc vref pb cs tc cr t2 vs dl}]
+    # small NMOS: replica biases, second stage, common-mode loop, sinks,
+    # the tail-gate kick
+    set y [row_start m1 {vss ga gb qa qb o1 o2 nbs gc vref pb cs tc cr t2 vs dl vdd gk}]
     set x 1.0; set top 0
     foreach {inst model w l cols gates} [list \
         XRS $nmos 2 16 {ga vss gb} {ib ib} \
@@ -763,12 +764,15 @@ proc pcc_summer {} {
         XSU $nmos 1 2 {pb vss} {su} \
         XCS $lvt 2 2 {cs tc cs} {o1 o2} \
         XCR $lvt 4 2 {cr tc} {vref} \
-        XD $lvt 5 0.5 {t2 vs t2 dl t2 dl t2 vs t2} {o1 o1 o2 o2 o2 o2 o1 o1}] {
+        XD $lvt 5 0.5 {t2 vs t2 dl t2 dl t2 vs t2} {o1 o1 o2 o2 o2 o2 o1 o1} \
+        XKN $lvt 2 1 {gk vss} {ga} \
+        XKA $nmos 2 1 {vdd ga} {gk} \
+        XKB $nmos 2 1 {vdd gb} {gk}] {
         set top [expr {max($top, [mos $inst $model $w $l $x $y $cols $gates m1sd m1g])}]
         set x [after $model $l [llength $gates] $x 1.5]
     }
     tap p -0.6 $x [expr {$y - 0.55}] m1sd vss
-    row_end m1 $top {vss ib qa qb nbs gc vref su o1 o2}
+    row_end m1 $top {vss ib qa qb nbs gc vref su o1 o2 ga gk}
 
     # replica tails, 5 units each, interdigitated over two rows
     foreach k {0 1} pattern {{ra ga rb gb ra ga rb gb ra ga} {rb gb ra ga rb gb ra ga rb gb}} {
@@ -894,7 +898,7 @@ proc pcc_summer {} {
 
     # small PMOS: cascodes, their bias, common-mode loads, second-stage mirror
     set ynw [expr {$ytop + 0.5}]
-    set y [row_start q {vdd f1 f2 o1 o2 pc pcr cs gc cr dl vs su} 2.5]
+    set y [row_start q {vdd f1 f2 o1 o2 pc pcr cs gc cr dl vs su gk} 2.5]
     set x 1.0; set top 0
     foreach {inst model w l cols gates} [list \
         XPC1 $plvt 5 0.5 {f1 o2 f1 o2 f1 o2 f1} [lrepeat 6 pc] \
@@ -903,12 +907,13 @@ proc pcc_summer {} {
         XCPM $plvt 4 2 {cs vdd gc vdd cs} {cs cs cs cs} \
         XCRD $plvt 4 2 {cr vdd cr} {cr cr} \
         XL $plvt 5 1 {vdd dl vdd vs vdd dl vdd vs vdd dl vdd vs vdd} [lrepeat 12 dl] \
-        XSD $pmos 1 1 {su vdd} {f1}] {
+        XSD $pmos 1 1 {su vdd} {f1} \
+        XKP $pmos 0.42 20 {gk vdd} {ga}] {
         set top [expr {max($top, [mos $inst $model $w $l $x $y $cols $gates qsd qg])}]
         set x [after $model $l [llength $gates] $x 1.5]
     }
     tap n -0.6 $x [expr {$y - 0.55}] qsd vdd
-    row_end q $top {pc cs cr dl f1}
+    row_end q $top {pc cs cr dl f1 ga}
 
     # tops xpt1 (A, f1) and xpt2 (B, f2): 8 rows of 4 units, ABBA and BAAB
     foreach k {0 1 2 3 4 5 6 7} {

@@ -1,43 +1,0 @@
-summer_dc: summer output error vs - (va + vb - vcm) over the 13 x 13 grid, in the whole core
-.include cir/pcc_core.sp
-
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-
-vas vas 0 1.0
-ra vas va 1k
-vbs vbs 0 1.0
-rb vbs vb 1k
-vcms vcms 0 1.0
-rcm vcms vcm 1k
-vrefs vrefs 0 0.75
-rref vrefs vref 1k
-iref bench iref 10u
-
-* integrator held in reset, fast speed
-vholdn holdn 0 0
-xinvh holdn 0 0 bench bench hold sky130_fd_sc_hd__inv_1
-vfastn fastn 0 0
-xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
-
-xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
-xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
-xratio vdd 0 d67 d67 vcm iint vref fast ib_ratio pcc_ratio
-xinteg vdd 0 iint vref vout hold ib_ota pcc_integ
-cload vout 0 5p
-
-* starting guess: without it every grid point falls back to gmin stepping
-* (bench/gen_nodeset.py says why); the answer is the same within the tolerances
-.include bench/nodeset/summer_dc.inc
-
-.control
-save v(va) v(vb) v(vcm) v(vs)
-dc vas 0.85 1.1501 0.025 vbs 0.85 1.1501 0.025
-* the pins, not the sources: the gates draw no current, so this is the summer alone
-let err = v(vs) - (v(va) + v(vb) - v(vcm))
-let worst = 1e3*vecmax(abs(err))
-let at_zero = 1e3*err[84]
-echo "err_mv = $&worst"
-echo "zero_err_mv = $&at_zero"
-.endc
-.end

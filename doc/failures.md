@@ -328,6 +328,62 @@ same failing sample fell back at 4 points in place of 18 (3 CPU minutes).
 On the extracted core a grid point still costs about twice the schematic's
 (linearity 394 s of CPU at tt against 218 s).
 
+## DC grids: Newton near the high-gain loops
+
+The clean-clone run of 258fe7d took 7,142 s. Its linearity grid at ff_cold
+did not finish in 60 minutes, and at tt most of the offset bench's mismatch
+samples reached most of their 18 points by gmin stepping (about 660 Newton
+iterations a point where a converging point takes 10 to 20). Cutting the
+circuit down in scratch decks (tt, schematic unless said) located it:
+
+- The ratio's regulated input alone (bias, ratio, io from a current source,
+  iint held by a source): 15 of 17 points of a sweep of io fell back. Its
+  regulator loop alone, five transistors (the 2/8 pair, the 8/4 mirror, one
+  64/16 input pmos, io from a current source) fell back at 16 of 17 points,
+  and still at 35 of 51 with steps of 0.01 uA; the same pmos driven by an
+  ideal amplifier converged at every point, and so did the five-transistor
+  amplifier driving an ideal plant of gain 1000 (but not 10 or 100,000).
+  With level-1 models in place of the kit's the loop still fell back at 7 of
+  17 points, so it is not the kit's models: it is Newton in ngspice around a
+  loop of about 110 dB with two nodes of about 1e-9 S (pg and io).
+- The integrator in reset alone (its OTA, the reset switch from vout to iint,
+  iint swept by a current source): every point fell back; with a resistor of
+  1 ohm to 10 kohm in place of the switch, none did (100 kohm: 10 of 17); a
+  1 kohm resistor across the switch also cured that deck, but not the whole
+  circuit, where the ratio's loop remains. A single switch between a
+  current source and a voltage source converges, and so does the switch in a
+  loop with an ideal amplifier.
+- At tt without mismatch a row of the extracted core's offset deck converged
+  point after point by Newton (13 points, 266 iterations), even from a guess
+  0.3 V off at the summer's outputs. With one mismatch draw (seed 2) 11 of
+  13 points fell back although the operating point moved by at most 15 mV;
+  with another (seed 1), 2 of 13. At ff_cold every point fell back, even with
+  a starting guess equal to the solution at the first point's 94 nets.
+- Options that changed nothing: reltol 1e-2, abstol 1e-9, vntol 1e-3, itl2 up
+  to 500, pivtol 1e-8 and 1e-10 (1e-6 stalled), pivrel 0.5, gmin, gshunt up to
+  1e-9, bypass, a fixed gmin schedule (gminsteps 2 to 6: failed, then source
+  stepping). KLU halves a point's time but cannot run .noise ("not (yet)
+  supported"), and at tt it made the linearity grid fall back at 108 points
+  where Sparse had none, so it is not used.
+
+What was changed: summer_dc reads the linearity bench's grid (the same
+circuit, one grid a corner in place of two), and the three grid decks step
+gmin by 3 in place of 10 (gminfactor=3), which reaches a failed point with
+fewer Newton iterations; every current of a row at ff_cold was the same to
+1e-9. Going straight to gmin stepping (noopiter) cut a row at ff_cold from
+11,195 to 9,882 iterations (8,476 with both), but at tt it sends the grid's
+first point to gmin stepping too, and then no later point converged by
+Newton (88 fallbacks where there had been none), so it is not used. The
+signoff target runs the three configurations side by side.
+
+What was not changed: the loops' DC gain. The regulator holds d67 at vcm with
+about 110 dB where 40 to 60 dB would hold it within a millivolt, but a trial
+that lowered it with a resistor from pg to the mirror's diode node moved the
+regulator to another operating point (io at 0.03 V), and a design change
+there needs its own phase-margin, bandwidth and offset runs. The DC grids at
+ff_cold and the mismatch samples still reach most points by gmin stepping,
+so the whole .ci/run stays above its 30 minutes (B4 in doc/design_review.rst).
+
 ## Ratio input: a common-gate input at d67 (tried, not used)
 
 The regulated pmos input held d67 through a loop that crossed over near
@@ -549,3 +605,22 @@ before the change). The row stands in signoff/pending with its figure; the
 start-up needs margin of its own, most likely in the summer's top bias,
 which charges the tops' gate capacitance at the end of the supply ramp, and
 in the output mirror's weak start-up device.
+
+What set the time, read from the extracted core's nets at ss_cold: at the end
+of the ramp (10 us) the top bias pb was already down, but the two tails'
+gates ga and gb (xta and xtb, 2,900 um2 each, about 25 pF) were at 0.19 V
+and charged from the replica bias's few microamps at about 0.19 V/us, to
+0.64 V at 13 us. Until then the pairs were starved, the folds f1 and f2 and
+the outputs o1 and o2 sat near the rail, and io ran at -1.8 times its final
+value; the outputs came down by 16 to 19 us and the output mirror and d67
+settled last. A tail-gate kick now lifts ga and gb while ga is low: an lvt
+inverter on ga (2/1 nmos against a 0.42/20 pmos) drives gk, and two 2/1
+nmos followers from vdd pull ga and gb up until ga passes the inverter's
+trip. In operation gk sits at 0.05 mV (ss_cold), 0.8 mV (ss_hot) and 5.8 mV
+(ff_hot) with ga at 0.54 to 0.65 V, so the followers are off with vgs near
+-0.55 V and the tails' bias is untouched. Extracted core, startup.settle_us
+before and after: tt 13.38 and 10.28, ss_cold 20.04 and 14.74, ss_hot 13.70
+and 14.72, ff_cold 14.16 and 11.03, ff_hot 11.68 and 12.52 us. The hot
+corners are about 1 us slower than before (the followers take ga past its
+level there, and the replica's sink brings it back), but every corner now
+has more than 5 us to spare.
