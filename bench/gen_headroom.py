@@ -15,7 +15,7 @@ DEVICE = re.compile(r"^(x\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet_0
 # block name, leaf netlist, instance path, devices left out
 BLOCKS = [
     ("bias", "pcc_bias", "xbias", []),
-    ("summer", "pcc_summer", "xcore.xsum", ["xsd", "xss", "xsu"]),
+    ("summer", "pcc_summer", "xcore.xsum", ["xsd", "xss", "xsu", "xkn", "xkp", "xka", "xkb"]),
     ("mult", "pcc_mult", "xcore.xmult", []),
     ("multbias", "pcc_mult", "xcore.xmult", []),
     ("outmirror", "pcc_outmirror", "xcore.xom", ["xpr4", "xsn", "xsu"]),
