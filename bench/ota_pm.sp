@@ -40,7 +40,10 @@ let fu = 0
 let ph = -180
 meas ac fu when tmag=1 fall=1
 meas ac ph find tph at=fu
+* cph unwraps the phase from 0.1 Hz up, so it can sit a turn away: the
+* margin is taken into -180 to 180 deg
 let pm = 180 + ph
+let pm = pm - 360*floor((pm + 180)/360)
 let ugf = fu/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf"

@@ -63,7 +63,11 @@ while n < 5
   let loop_phase = 180/pi*cph(loop)
   meas ac crossover when loop_mag=1 fall=1
   meas ac phase_at find loop_phase at=crossover
+  * cph unwraps the phase from 1 kHz up, so it can sit a turn away: the
+  * margin is taken into -180 to 180 deg, or a loop 20 deg short of
+  * unstable could read 380 deg
   let margin = 180 + phase_at
+  let margin = margin - 360*floor((margin + 180)/360)
   echo "pm_deg = $&margin"
   setplot const
   let n = n + 1

@@ -624,3 +624,17 @@ and 14.72, ff_cold 14.16 and 11.03, ff_hot 11.68 and 12.52 us. The hot
 corners are about 1 us slower than before (the followers take ga past its
 level there, and the replica's sink brings it back), but every corner now
 has more than 5 us to spare.
+
+## Phase margin read a turn away
+
+In the whole-circuit run of 233c567 the output mirror's loop at zero input at
+ff_cold read 428.6 deg in the reg_pm bench (the other four grid points read
+67.3 to 68.2 deg). The benches take the phase at the crossover from cph(),
+which unwraps from the start of the sweep, and that loop's unwrapped phase
+sat one turn above the usual branch, so 180 + phase came out 360 deg high.
+The row took the worst of the five, 67.3 deg, so the figure was right, but a
+loop 20 deg short of instability could have read 380 deg and passed. The
+three phase-margin benches (reg_pm, summer_pm, ota_pm) now fold the margin
+into -180 to 180 deg; signoff sim reg_pm at ff_cold then reads 68.62 deg
+for that loop (worst 67.32 deg, as before), and summer_pm and ota_pm at tt
+read as before (81.50 and 78.54 deg).
