@@ -147,8 +147,9 @@ finding is kept here with the row or test that covers it.
        option cures it (doc/failures.md, DC grids: Newton near the high-gain
        loops). summer_dc now reads the linearity grid (one grid a corner,
        not two), gmin steps by 3, and the three configurations run side by
-       side. Still open: the run stays above 30 minutes; lowering the
-       regulator's DC gain is the circuit fix not yet made.
+       side. The clean-clone run of c13e09f passed in 3,519 s. Still open:
+       the run stays above 30 minutes; lowering the regulator's DC gain is
+       the circuit fix not yet made.
      - the clean-clone run's time (README)
    * - B5
      - The flat extracted core hides the devices and inner nets that the

@@ -45,134 +45,119 @@ Three kinds of figure appear below, each named with the run that made it:
 from the **extracted core** (pcc_core drawn by layout/pcc_core.tcl, extracted
 by signoff, with the bias, ratio and integrator blocks as schematics), from
 the **schematic** (the six leaf netlists with junction areas; the core's
-netlists no longer carry wire estimates), and none yet from the model, which
-is not built. Corners: tt; ss at 1.62 V and -40 and 105 C; ff at 1.98 V and
--40 and 105 C; mismatch: 30 samples at tt.
+netlists carry no wire estimates), and none yet from the model, which is not
+built. Corners: tt; ss at 1.62 V and -40 and 105 C; ff at 1.98 V and -40 and
+105 C; mismatch: 30 samples at tt.
 
-The core is 580 by 527 um (doc/pcc_core.png, drawn before the summer's capacitors grew by 6 um): M1 to M7 common centroid with
+The core is 580 by 532 um (308,440 um2): M1 to M7 common centroid with
 dummies in their isolated p-well, the summer's pairs common centroid in their
 own p-wells with interdigitated leg resistors, the output mirror's slow pair
-common centroid with dummies. signoff/pcc_core.toml: zero DRC errors in the
-KLayout deck and in Magic, LVS match (signoff run of signoff/pcc_core.toml on
-the layout of commit ddbb0a8).
+common centroid with dummies. doc/pcc_core.png is drawn from the GDS that
+`make layout` writes (`make layout-png`).
 
 ![layout of the core](doc/pcc_core.png)
 
-### Bandwidth, extracted core
+### Whole circuit, extracted core
 
-Run: the clean-clone CI run of commit 855ed4c (signoff run of
-signoff/correlator.toml, bandwidth bench, whole circuit with the extracted
-core). After this run the summer's compensation grew (3.5 pF, doc/failures.md): at
-ss_cold f3db is then 2.92 MHz and 25.2 MHz at vb = -0.15 V, peaks 0 and
-1.5 dB (signoff sim bandwidth, ss_cold, commit ddbb0a8); at the other
-corners the whole circuit was not rerun after it (the core's own bandwidth
-row was: Drawn core alone, below).
+Run: the clean-clone CI run of commit c13e09f (`signoff run signoff/correlator.toml`, every bench at the five
+corners with the extracted core). Each figure is the worst over the bench's
+cases at that corner.
 
-| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| f3db, vb = +0.15 V (MHz, at least 2) | 19.5 | 4.84 | 23.8 | 18.0 | 19.9 |
+| f3db, vb = +0.15 V (MHz, at least 2) | 20.30 | 2.912 | 64.43 | 17.33 | 21.87 |
 | Peak to 2 MHz, vb = +0.15 V (dB, at most 3) | 0 | 0 | 0 | 0 | 0 |
-| f3db, vb = -0.15 V (MHz, at least 2) | 27.3 | 24.8 | 57.4 | 23.9 | 63.5 |
-| Peak to 2 MHz, vb = -0.15 V (dB, at most 3) | 0.10 | 0.81 | 0.69 | 0.00 | 0.01 |
+| f3db, vb = -0.15 V (MHz, at least 2) | 27.90 | 25.17 | 57.55 | 24.40 | 63.63 |
+| Peak to 2 MHz, vb = -0.15 V (dB, at most 3) | 1.188 | 1.524 | 1.998 | 0.247 | 0.504 |
+| Linearity error, 13 x 13 grid (% FS, at most 3) | 1.275 | 1.063 | 2.421 | 0.862 | 1.948 |
+| Summer DC error over the grid (mV, at most 0.25) | 0.1157 | 0.2008 | 0.1182 | 0.189 | 0.1094 |
+| Integrator slope, fast speed, in phase (V/ms, 1 to 4) | 1.809 | 2.336 | 1.049 | 3.228 | 1.446 |
+| Quadrature share of in-phase (%, within +-5) | 0.194 | 0.237 | 0.322 | 0.146 | 0.241 |
+| Fast-to-slow slope ratio (7.6 to 8.4) | 8.000 | 7.9999 | 7.9999 | 8.000 | 8.000 |
+| Swing margin, full in-phase input (V, at least 0) | 0.491 | 0.2055 | 0.4626 | 0.3906 | 0.5397 |
+| Swing margin at ff, -40 C, 1.62 V (V, at least 0) | | | | 0.0305 | |
+| Integrator OTA phase margin (deg, at least 55) | 78.5 | 91.7 | 84.3 | 72.9 | 67.8 |
+| Summer phase margin, worst case (deg, at least 55) | 81.5 | 91.7 | 88.7 | 71.9 | 67.4 |
+| Regulating loops phase margin, worst (deg, at least 55) | 68.6 | 71.5 | 69.5 | 67.3 | 62.7 |
+| Ia loop gain, worst (at most 1) | 0.813 | 0.827 | 0.778 | 0.835 | 0.766 |
+| Start-up settling (us, at most 20) | 10.28 | 14.74 | 14.72 | 11.03 | 12.52 |
+| vout step on a speed change (mV, at most 2) | 0.198 | 0.062 | 0.094 | 0.293 | 0.302 |
+| Reset residual (mV, at most 2) | 0.144 | 0.160 | 0.138 | 0.202 | 0.151 |
+| Output current noise at 30 kHz (pA/rtHz, printed) | 5.359 | 5.298 | 5.209 | 5.559 | 5.445 |
+| Supply current (uA, at most 400; tt only) | 366.9 | | | | |
 
-### Linearity, extracted core
-
-Run: the same CI run; worst deviation from the best-fit 2K Va Vb over the
-13 x 13 grid, row at most 3 % FS.
-
-| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| error (% FS) | 1.275 | 1.063 | 2.421 | not finished | 1.948 |
-
-At ff_cold the grid falls back to gmin stepping at most points on the
-extracted core and had not finished after more than an hour (doc/failures.md,
-DC grids).
+The regulating loops' figure is the worst of the output mirror's and the
+ratio input's at five grid points. One of them, the output mirror at zero
+input at ff_cold, read 428.6 deg in this run: the bench's unwrapped phase sat
+one turn away (68.6 deg). The worst of the five, 67.3 deg, is what the row
+took; the three phase-margin benches now fold the margin into -180 to
+180 deg (commit b094413, after this run; doc/failures.md).
 
 ### Offset, extracted core
 
-Run: `signoff sim signoff/correlator.toml offset --corner tt --samples 30` on
-the netlists and layout of commit 855ed4c. |mean| + 3 sigma, rows within
-+-10 % FS. The 300-sample run is not done (signoff/pending, doc/failures.md).
+Run: the same run (the offset bench, 30 mismatch samples at tt; `signoff sim
+signoff/correlator.toml offset --corner tt --samples 30` on the same layout
+gives the same draws). |mean| + 3 sigma, rows within +-10 % FS; three rows
+miss and stand in signoff/pending.
 
 | Input | zero | a_pos | a_neg | b_pos | b_neg |
 |---|---|---|---|---|---|
-| fast speed (% FS) | 7.71 | 8.20 | 7.47 | 8.90 | 7.12 |
-| slow speed (% FS) | 9.07 | 9.43 | 8.94 | 9.48 | 8.97 |
+| fast speed (% FS) | 8.76 | 9.82 | 7.98 | **10.91** | 7.74 |
+| slow speed (% FS) | 9.17 | **10.27** | 8.30 | **10.86** | 8.38 |
+
+The draw changes with every redraw of the core (the extracted netlist draws
+per finger, in the layout's device order): the same rows read 7.12 to 9.48 on
+the layout of 855ed4c and 10.38 to 13.21 on that of 258fe7d. The design sits
+near 3 sigma = 10 % FS; doc/failures.md (Offset) has the budget by block and
+the attempts. The 300-sample run is not done (about 12 CPU hours on the
+extracted core; signoff/pending).
 
 ### Headroom, schematic
 
-Run: signoff sim of signoff/headroom.toml (schematic; the extracted core has
-no device names). Least vds - vdsat of the signal-path devices over the
-13 x 13 grid, row at least 50 mV.
+Run: the same CI run, `signoff run signoff/headroom.toml` (schematic; the
+extracted core has no device names). Least vds - vdsat of the signal-path
+devices over the 13 x 13 grid, row at least 50 mV.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least margin (mV) | 115.2 | 62.4 | 67.1 | not finished | 78.3 |
-| where | multiplier bias | summer | multiplier bias | | multiplier bias |
-
-Runs of commit 855ed4c's netlists (the summer's larger capacitors after it do
-not change a DC margin). At ff_cold the grid falls back to gmin stepping on
-the schematic too, and the run had not finished when this was written.
-
-### Other rows
-
-Run: the clean-clone CI run of commit 855ed4c (extracted core), as far as it
-had come when this was written; "running" and "not run" are benches it had
-not finished or reached. The summer's phase margin at ff_cold and ff_hot
-missed its row in that run (54.5 and 50.5 deg); with the larger compensation
-of commit ddbb0a8 it is 72.0 and 67.4 deg (signoff sim summer_pm, extracted
-core). The same change moved start-up at ss_cold from 19.96 to 20.04 us
-(signoff sim startup, extracted core), over its 20 us row; it stands in
-signoff/pending.
-
-| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Integrator slope, fast speed, in phase (V/ms, 1 to 4) | 1.809 | 2.336 | 1.049 | 3.228 | 1.446 |
-| Quadrature slope share of in-phase (%, within +-5) | 0.1888 | 0.2305 | 0.3193 | 0.1389 | 0.2373 |
-| Fast-to-slow slope ratio (7.6 to 8.4) | 8 | 8 | 8 | 8 | 8 |
-| Swing margin, full in-phase input (V, at least 0) | 0.491 | 0.2055 | 0.4626 | 0.3906 | 0.5397 |
-| Integrator OTA phase margin (deg, at least 55) | 78.54 | 91.68 | 84.35 | 72.92 | 67.79 |
-| Summer phase margin, worst case (deg, at least 55) | 64.95 | 74.33 | 73.34 | 54.53 | 50.47 |
-| Regulating loops phase margin, worst (deg, at least 55) | 68.64 | 71.52 | 69.5 | 68.03 | 63.14 |
-| Ia loop gain, worst (at most 1) | 0.8131 | 0.8266 | 0.7779 | 0.8355 | 0.766 |
-| Start-up settling (us, at most 20) | 13.38 | 19.96 | 13.7 | 14.16 | 11.68 |
-| vout step on a speed change (mV, at most 2) | 0.1939 | 0.0595 | 0.09173 | 0.2898 | 0.2978 |
-| Reset residual (mV, at most 2) | 0.1442 | 0.16 | 0.1382 | 0.2016 | 0.1512 |
-| Summer DC error (mV, at most 0.25) | running | running | running | running | running |
-| Output current noise at 30 kHz (pA/rtHz, printed) | 5.359 | 5.299 | 5.209 | 5.559 | 5.445 |
-| Supply current (uA, at most 400; tt only) | 366.8 | not run | not run | not run | not run |
-
-
-### Crossings
-
-doc/crossings.md (generated by crossings/run.py): each block's shortest bench
-at ss -40 C 1.98 V, ff 105 C 1.62 V, and the passives against the
-transistors, on the schematic. The run spanned the summer's compensation
-change (commit ddbb0a8): benches that started before it ran the 2.6 pF
-summer. The output mirror's fast loop has 54.7 deg at ff, -40 C, 1.98 V with
-high resistors (row 55); it stands in signoff/pending. The headroom bench did not finish at
-three crossings (its DC grid falls back to gmin stepping there); every other
-bench ran at all four crossings and met its row except that loop.
+| least margin (mV) | 115.2 | 62.4 | 67.1 | 131.1 | 78.3 |
 
 ### Drawn core alone
 
-`signoff run signoff/pcc_core.toml` on the layout of commit ddbb0a8: SIGNOFF
-PASS. DRC zero (KLayout deck and Magic), LVS match, bandwidth on the
-extracted core at least 2.92 MHz (ss_cold) and up to 64 MHz over the five
-corners, and the planted layout fault (tests/faults/layout_replica_drain.patch)
-caught by LVS. Area 305,650 um2.
+`signoff run signoff/pcc_core.toml` in the same run: SIGNOFF PASS. DRC zero
+(KLayout deck and Magic), LVS match, the core's bandwidth row on the
+extracted core 2.91 MHz (ss_cold) to 64.4 MHz over the five corners, and the
+planted layout fault (tests/faults/layout_replica_drain.patch) caught by LVS.
+Area 308,440 um2.
+
+### Crossings
+
+doc/crossings.md (generated by crossings/run.py, outside CI): each block's
+shortest bench at ss -40 C 1.98 V, ff 105 C 1.62 V, and the passives against
+the transistors, on the schematic, run before the summer's tail-gate kick
+and partly before its larger compensation. The output mirror's fast loop has
+54.7 deg at ff, -40 C, 1.98 V with high resistors (row 55); it stands in
+signoff/pending. The headroom bench did not finish at three crossings (its
+DC grid falls back to gmin stepping there); every other bench ran at all
+four crossings and met its row.
 
 ### CI
 
-The clean-clone run of commit 855ed4c (`HOME= .ci/run` in a fresh clone,
-8 cores, started 11:40) had not finished after 80 minutes, when it was
-stopped with summer_dc at ff_cold still running: on the
-extracted core the offset bench's mismatch samples and the linearity and
-headroom grids at ff_cold fall back to gmin stepping point after point
-(doc/failures.md). Other jobs (the crossings, single benches) shared the
-machine during it. The 30-minute budget of the whole run is not met, and
-that run's verdict is not known. Only the last line of `signoff run`,
-SIGNOFF PASS, is a sign-off; none is claimed by this README.
+The clean-clone run of commit c13e09f (`HOME= bash .ci/run` in a fresh
+clone, 8 cores, nothing else running on the machine) passed: exit 0 after
+3,519 s (58.7 minutes), against a budget of 30 minutes, which is not met.
+`signoff run` gave SIGNOFF OPEN for signoff/correlator.toml (27 of 36 rows
+met; every one that is not stands in signoff/pending: the three offset rows
+above and the rows of the logic, flow and model that are not built yet),
+SIGNOFF PASS for signoff/pcc_core.toml and SIGNOFF PASS for
+signoff/headroom.toml; the planted faults (integ_miller_cap, caught by
+ota_pm; layout_replica_drain, caught by LVS) were caught, and the 42 unit
+tests passed. The longest runs were the DC grids at ff_cold, linearity on
+the extracted core (about 58 minutes beside the other runs) and headroom on
+the schematic (36 minutes): nearly every point of them is reached by gmin
+stepping (doc/failures.md, DC grids: Newton near the high-gain loops).
+
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off.
 
 ## Set-up and use
 
@@ -187,8 +172,9 @@ and calls `make test`.
 
 ![vout at tt](doc/vout_tt.png)
 
-vout in fast and slow speed at tt, from the ratio bench of the run above
-(schematic); `make main` redraws it.
+vout in fast and slow speed at tt, from the ratio bench that `make main`
+runs (whole circuit with the extracted core, commit b094413); `make main`
+redraws it.
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). It runs every bench of `signoff/correlator.toml` (with the
