@@ -33,7 +33,7 @@ finding is kept here with the row or test that covers it.
      - fatal
      - Pairs linear over ±0.3 V differential, WL >= 100 um2, error budget
        0.25 mV.
-     - summer_dc.err_mv <= 0.25; offset_a_pos and offset_a_neg, 30 samples
+     - summer_dc row (linearity.summer_err_mv) <= 0.25 mV; offset_a_pos and offset_a_neg, 30 samples
    * - R3
      - Offset budget worked at zero input without the mean: 3 sigma 12.4 %
        at a_pos.
