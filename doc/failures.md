@@ -636,5 +636,7 @@ The row took the worst of the five, 67.3 deg, so the figure was right, but a
 loop 20 deg short of instability could have read 380 deg and passed. The
 three phase-margin benches (reg_pm, summer_pm, ota_pm) now fold the margin
 into -180 to 180 deg; signoff sim reg_pm at ff_cold then reads 68.62 deg
-for that loop (worst 67.32 deg, as before), and summer_pm and ota_pm at tt
-read as before (81.50 and 78.54 deg).
+for that loop (worst 67.32 deg, as before), and signoff sim of the three
+benches at every corner gives the same worst figures as the clean-clone run
+of c13e09f (reg_pm 62.66 to 71.53, summer_pm 67.36 to 91.68, ota_pm 67.79
+to 91.68 deg).
