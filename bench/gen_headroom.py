@@ -57,9 +57,7 @@ cload vout 0 5p
 * starting guess: without it every grid point falls back to gmin stepping
 * (bench/gen_nodeset.py says why); the answer is the same within the tolerances
 .include bench/nodeset/headroom.inc
-* where Newton fails at a point (doc/failures.md, "DC grids: Newton near the
-* high-gain loops"), step gmin by 3 in place of 10: the same answer to 1e-9
-.option gminfactor=3
+.include bench/dc_grid.inc
 """
 
 

@@ -31,9 +31,7 @@ cload vout 0 5p
 * starting guess: without it every grid point falls back to gmin stepping
 * (bench/gen_nodeset.py says why); the answer is the same within the tolerances
 .include bench/nodeset/offset.inc
-* where Newton fails at a point (doc/failures.md, "DC grids: Newton near the
-* high-gain loops"), step gmin by 3 in place of 10: the same answer to 1e-9
-.option gminfactor=3
+.include bench/dc_grid.inc
 
 .control
 * 3 x 3 grid, va inner: index 3 jb + ia, with -, 0, + at 0, 1, 2
