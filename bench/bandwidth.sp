@@ -26,6 +26,9 @@ xinvf fastn 0 0 bench bench fast sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 iref ib_mult ib_sum ib_om ib_ratio ib_ota pcc_bias
 xcore vdd 0 va vb vcm d67 ib_mult ib_sum ib_om vs vs ret ret d24 d24 x pcc_core
+* pcc_analog's wire estimate from the core to the ratio input (cw_d67), on the
+* core's side of the ammeter: the core sees the load it has in the top level
+cw_d67 d67 0 100f
 * ammeter: io flows from the ratio input into the core
 vio d67 d67r 0
 xratio vdd 0 d67r d67r vcm iint vref fast ib_ratio pcc_ratio

@@ -177,7 +177,8 @@ finding is kept here with the row or test that covers it.
        reviewer's deck.
      - serious (margin)
      - The regulated input is kept; the bandwidth bench loads the core with
-       the ratio block's own devices. A once-off run with 0.5 pF more at the
+       the ratio block's own devices and pcc_analog's 100 fF wire estimate
+       on d67. A once-off run with 0.5 pF more at the
        ratio input on the extracted core gave f3db 3.10 MHz at ss_cold and
        no roll-off to 2 MHz at ff_hot (doc/failures.md, ratio input; before
        the summer's compensation grew).
